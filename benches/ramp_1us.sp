@@ -1,0 +1,165 @@
+sugarbias start-up from a 1 us supply ramp
+.include ../spice/sugarbias.spice
+.param vdd=1.8
+
+vsupply supply 0 pwl(0 0 1u {vdd})
+rsupply supply vdd 1
+xpd 0 0 0 vdd vdd pd sky130_fd_sc_hd__buf_1
+
+xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7
++ isrc0 isrc1 isrc2 isrc3 isrc4 isrc5 isrc6 isrc7 sugarbias
+
+* sink loads, nfet followers
+vfollow follow 0 1.5
+vsnk0 load_snk0 isnk0 0
+vsnk1 load_snk1 isnk1 0
+vsnk2 load_snk2 isnk2 0
+vsnk3 load_snk3 isnk3 0
+vsnk4 load_snk4 isnk4 0
+vsnk5 load_snk5 isnk5 0
+vsnk6 load_snk6 isnk6 0
+vsnk7 load_snk7 isnk7 0
+xfollow0 vdd follow load_snk0 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfollow1 vdd follow load_snk1 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfollow2 vdd follow load_snk2 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfollow3 vdd follow load_snk3 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfollow4 vdd follow load_snk4 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfollow5 vdd follow load_snk5 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfollow6 vdd follow load_snk6 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfollow7 vdd follow load_snk7 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+croute_snk0 isnk0 0 0.2p
+croute_snk1 isnk1 0 0.2p
+croute_snk2 isnk2 0 0.2p
+croute_snk3 isnk3 0 0.2p
+croute_snk4 isnk4 0 0.2p
+croute_snk5 isnk5 0 0.2p
+croute_snk6 isnk6 0 0.2p
+croute_snk7 isnk7 0 0.2p
+
+* source loads, nfet diodes
+vsrc0 isrc0 load_src0 0
+vsrc1 isrc1 load_src1 0
+vsrc2 isrc2 load_src2 0
+vsrc3 isrc3 load_src3 0
+vsrc4 isrc4 load_src4 0
+vsrc5 isrc5 load_src5 0
+vsrc6 isrc6 load_src6 0
+vsrc7 isrc7 load_src7 0
+xdiode0 load_src0 load_src0 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode1 load_src1 load_src1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode2 load_src2 load_src2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode3 load_src3 load_src3 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode4 load_src4 load_src4 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode5 load_src5 load_src5 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode6 load_src6 load_src6 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode7 load_src7 load_src7 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+croute_src0 isrc0 0 0.2p
+croute_src1 isrc1 0 0.2p
+croute_src2 isrc2 0 0.2p
+croute_src3 isrc3 0 0.2p
+croute_src4 isrc4 0 0.2p
+croute_src5 isrc5 0 0.2p
+croute_src6 isrc6 0 0.2p
+croute_src7 isrc7 0 0.2p
+
+* threshold reference, one M3 half at half of 1 uA
+* The gate of this bench device marks where M3 first draws 1 uA, so the
+* VBP crossing follows the corner without a probe inside the core.
+xthreshold threshold threshold vdd vdd sky130_fd_pr__pfet_01v8 W=50 L=2.5 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74
+ithreshold threshold 0 0.5u
+
+.control
+save v(vdd) v(xdut.vbp) v(threshold)
+save i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsnk4) i(vsnk5) i(vsnk6) i(vsnk7)
+save i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsrc5) i(vsrc6) i(vsrc7)
+save v(isnk0) v(isnk1) v(isnk2) v(isnk3) v(isnk4) v(isnk5) v(isnk6) v(isnk7)
+save v(isrc0) v(isrc1) v(isrc2) v(isrc3) v(isrc4) v(isrc5) v(isrc6) v(isrc7)
+tran 0.1u 40u
+
+let event = 1u
+let stop = 40u
+
+* final currents
+* A dead generator leaves every output at its leakage, which it then settles
+* to at once, so each final current must lie in a window of 3 to 30 uA and
+* must not move between the last two stretches of the run.
+let latest = event
+let unsettled = 0
+let peak = 0
+foreach name snk0 snk1 snk2 snk3 snk4 snk5 snk6 snk7 src0 src1 src2 src3 src4 src5 src6 src7
+  meas tran final_$name avg i(v$name) from=36u to=40u
+  meas tran early_$name avg i(v$name) from=30u to=34u
+  let final = final_$name
+  if final lt 3u
+    let unsettled = 1
+  end
+  if final gt 30u
+    let unsettled = 1
+  end
+  if abs(early_$name - final) gt 0.02 * abs(final)
+    let unsettled = 1
+  end
+  let below = i(v$name) lt 0.9 * final
+  let last = vecmax(time * below)
+  if last gt latest
+    let latest = last
+  end
+  let top = vecmax(i(v$name))
+  if top gt peak
+    let peak = top
+  end
+end
+
+* settle, us
+let settle = 1e6 * (latest - event)
+if unsettled gt 0
+  let settle = 1000
+end
+echo "settle = $&settle"
+
+* vbp below vdd - |vtp|, us from the start of the ramp
+let crossed = (v(xdut.vbp) lt v(threshold)) * (v(threshold) gt 0.05)
+let first = vecmin(time * crossed + stop * (1 - crossed))
+let vbp_on = 1e6 * first
+echo "vbp_on = $&vbp_on"
+let end = length(time) - 1
+let vtp = v(vdd)[end] - v(threshold)[end]
+echo "vtp = $&vtp"
+
+* peak output current, uA
+let peak = 1e6 * peak
+echo "peak = $&peak"
+
+* loaded output voltages, V
+let sink_low = 10
+let sink_high = 0
+let source_low = 10
+let source_high = 0
+foreach k 0 1 2 3 4 5 6 7
+  meas tran level_snk$k find v(isnk$k) at=40u
+  meas tran level_src$k find v(isrc$k) at=40u
+  if level_snk$k lt sink_low
+    let sink_low = level_snk$k
+  end
+  if level_snk$k gt sink_high
+    let sink_high = level_snk$k
+  end
+  if level_src$k lt source_low
+    let source_low = level_src$k
+  end
+  if level_src$k gt source_high
+    let source_high = level_src$k
+  end
+end
+echo "sink_low = $&sink_low"
+echo "sink_high = $&sink_high"
+echo "source_low = $&source_low"
+echo "source_high = $&source_high"
+
+* final currents, uA
+foreach name snk0 snk1 snk2 snk3 snk4 snk5 snk6 snk7 src0 src1 src2 src3 src4 src5 src6 src7
+  let value = 1e6 * final_$name
+  echo "current_$name = $&value"
+end
+.endc
+.end

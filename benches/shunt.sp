@@ -1,0 +1,180 @@
+sugarbias settling and ripple with 2 pF across the resistor
+.include ../spice/sugarbias.spice
+.param vdd=1.8
+
+vsupply supply 0 pwl(0 0 1u {vdd})
+rsupply supply vdd 1
+vpd pd_in 0 pwl(0 0 45u 0 45.001u {vdd} 55u {vdd} 55.001u 0)
+xpd pd_in 0 0 vdd vdd pd sky130_fd_sc_hd__buf_1
+
+xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7
++ isrc0 isrc1 isrc2 isrc3 isrc4 isrc5 isrc6 isrc7 sugarbias
+
+* sink loads, nfet followers
+vfollow follow 0 1.5
+vsnk0 load_snk0 isnk0 0
+vsnk1 load_snk1 isnk1 0
+vsnk2 load_snk2 isnk2 0
+vsnk3 load_snk3 isnk3 0
+vsnk4 load_snk4 isnk4 0
+vsnk5 load_snk5 isnk5 0
+vsnk6 load_snk6 isnk6 0
+vsnk7 load_snk7 isnk7 0
+xfollow0 vdd follow load_snk0 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfollow1 vdd follow load_snk1 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfollow2 vdd follow load_snk2 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfollow3 vdd follow load_snk3 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfollow4 vdd follow load_snk4 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfollow5 vdd follow load_snk5 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfollow6 vdd follow load_snk6 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xfollow7 vdd follow load_snk7 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+croute_snk0 isnk0 0 0.2p
+croute_snk1 isnk1 0 0.2p
+croute_snk2 isnk2 0 0.2p
+croute_snk3 isnk3 0 0.2p
+croute_snk4 isnk4 0 0.2p
+croute_snk5 isnk5 0 0.2p
+croute_snk6 isnk6 0 0.2p
+croute_snk7 isnk7 0 0.2p
+
+* source loads, nfet diodes
+vsrc0 isrc0 load_src0 0
+vsrc1 isrc1 load_src1 0
+vsrc2 isrc2 load_src2 0
+vsrc3 isrc3 load_src3 0
+vsrc4 isrc4 load_src4 0
+vsrc5 isrc5 load_src5 0
+vsrc6 isrc6 load_src6 0
+vsrc7 isrc7 load_src7 0
+xdiode0 load_src0 load_src0 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode1 load_src1 load_src1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode2 load_src2 load_src2 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode3 load_src3 load_src3 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode4 load_src4 load_src4 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode5 load_src5 load_src5 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode6 load_src6 load_src6 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdiode7 load_src7 load_src7 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+croute_src0 isrc0 0 0.2p
+croute_src1 isrc1 0 0.2p
+croute_src2 isrc2 0 0.2p
+croute_src3 isrc3 0 0.2p
+croute_src4 isrc4 0 0.2p
+croute_src5 isrc5 0 0.2p
+croute_src6 isrc6 0 0.2p
+croute_src7 isrc7 0 0.2p
+
+* a user's fault, so a plain capacitor
+cshunt xdut.xcore.vr 0 2p
+
+.control
+save i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsnk4) i(vsnk5) i(vsnk6) i(vsnk7)
+save i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsrc5) i(vsrc6) i(vsrc7)
+save v(isnk0) v(isnk1) v(isnk2) v(isnk3) v(isnk4) v(isnk5) v(isnk6) v(isnk7)
+save v(isrc0) v(isrc1) v(isrc2) v(isrc3) v(isrc4) v(isrc5) v(isrc6) v(isrc7)
+tran 20n 100u
+
+let ramp_end = 1u
+let assert = 45u
+let release = 55u
+let stop = 100u
+
+* running currents before power-down
+* Each output is compared with its own running current, which must lie in a
+* window of 3 to 30 uA, so a generator that never starts cannot pass on its
+* leakage. The outputs must also turn off under power-down and come back
+* within 2% of their running currents.
+let ramp_latest = ramp_end
+let release_latest = release
+let unsettled = 0
+let ripple = 0
+let peak = 0
+let before = time lt assert
+let after = time gt release
+foreach name snk0 snk1 snk2 snk3 snk4 snk5 snk6 snk7 src0 src1 src2 src3 src4 src5 src6 src7
+  meas tran running_$name avg i(v$name) from=41u to=45u
+  meas tran down_$name max i(v$name) from=54u to=55u
+  meas tran final_$name avg i(v$name) from=95u to=100u
+  meas tran ramp_pp_$name pp i(v$name) from=21u to=41u
+  meas tran release_pp_$name pp i(v$name) from=75u to=95u
+  let running = running_$name
+  if running lt 3u
+    let unsettled = 1
+  end
+  if running gt 30u
+    let unsettled = 1
+  end
+  if abs(final_$name - running) gt 0.02 * abs(running)
+    let unsettled = 1
+  end
+  if down_$name gt 0.1 * running
+    let unsettled = 1
+  end
+  let below = i(v$name) lt 0.9 * running
+  let last = vecmax(time * below * before)
+  if last gt ramp_latest
+    let ramp_latest = last
+  end
+  let last = vecmax(time * below * after)
+  if last gt release_latest
+    let release_latest = last
+  end
+  if ramp_pp_$name gt ripple * running
+    let ripple = ramp_pp_$name / running
+  end
+  if release_pp_$name gt ripple * running
+    let ripple = release_pp_$name / running
+  end
+  let top = vecmax(i(v$name))
+  if top gt peak
+    let peak = top
+  end
+end
+
+* settle, us, and ripple, percent
+let ramp_settle = 1e6 * (ramp_latest - ramp_end)
+let release_settle = 1e6 * (release_latest - release)
+let settle = ramp_settle
+if release_settle gt settle
+  let settle = release_settle
+end
+let ripple = 100 * ripple
+if unsettled gt 0
+  let settle = 1000
+  let ripple = 100
+end
+echo "settle = $&settle"
+echo "ripple = $&ripple"
+echo "ramp_settle = $&ramp_settle"
+echo "release_settle = $&release_settle"
+
+* peak output current, uA
+let peak = 1e6 * peak
+echo "peak = $&peak"
+
+* loaded output voltages, V
+let sink_low = 10
+let sink_high = 0
+let source_low = 10
+let source_high = 0
+foreach k 0 1 2 3 4 5 6 7
+  meas tran level_snk$k find v(isnk$k) at=100u
+  meas tran level_src$k find v(isrc$k) at=100u
+  if level_snk$k lt sink_low
+    let sink_low = level_snk$k
+  end
+  if level_snk$k gt sink_high
+    let sink_high = level_snk$k
+  end
+  if level_src$k lt source_low
+    let source_low = level_src$k
+  end
+  if level_src$k gt source_high
+    let source_high = level_src$k
+  end
+end
+echo "sink_low = $&sink_low"
+echo "sink_high = $&sink_high"
+echo "source_low = $&source_low"
+echo "source_high = $&source_high"
+.endc
+.end

@@ -1,0 +1,115 @@
+sugarbias datasheet
+===================
+
+sugarbias is a constant-gm bias generator for SKY130. A beta-multiplier reference sets a current of about 10 uA whose reference device M1 has a transconductance near 1/R, with R a res_high_po resistor of about 10 kOhm. Eight cascoded nfet sinks and eight cascoded pfet sources copy that current. An nfet of M1's size biased from a sink therefore has a gm that follows the resistor rather than mobility and threshold. The generator is untrimmed and has a power-down pin.
+
+Operation
+---------
+
+M1 (one unit) and M2 (four units) share the gate VBN. M2's source sits on R, so the loop settles where the extra overdrive of M1 equals the drop across R, which makes gm1 about 0.82/R over every corner. The pfet pair M3 and M4 closes the loop, M4 as a diode through its cascode. Every unit is two parallel half-width devices, so that each output can be drawn common-centroid.
+
+The nfet cascodes M1C and each sink cascode take their gate from VCN, an nfet diode run at about five times the unit's current density, which holds every sink unit at the same Vds as M1. M2 has its own cascode on VCR, which holds Vds(M2) near 0.2 V, because the long nfet bins of the PDK are limited by DIBL at any length. Every pfet cascode has its gate at VSS, so every pfet unit sees the same Vsd at any supply and the mirror ratios do not move with the supply.
+
+At power-up a leaker gated by VCN pulls the start-up node SU high and an injector pulls VBP down until the core conducts. A sensor gated by VBN then clears SU. Power-down clamps VBN, VCN and VCR to VSS and VBP to VDD, opens the leaker and clamps SU, so on release the core is in its zero state and starts again as at power-up.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+   * - VSS
+     - ground
+     - substrate and return
+   * - PD
+     - input
+     - power-down, active high, 1.8 V CMOS level, must be driven
+   * - ISNK0 to ISNK7
+     - output
+     - 10 uA into the pin, compliance 0.5 to 1.3 V
+   * - ISRC0 to ISRC7
+     - output
+     - 10 uA out of the pin, compliance 0.3 to 1.0 V at 1.62 V
+
+The SPICE port order is ``VDD VSS PD ISNK0 .. ISNK7 ISRC0 .. ISRC7``.
+
+Performance
+-----------
+
+The sign-off run of 2026-12-25 (``make check``) gives the figures below over the tt, slow (ss, 1.62 V, -40 C, low R) and fast (ff, 1.98 V, 85 C, high R) corners. No block is drawn yet, so every figure is from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Worst
+     - Corner
+   * - Output current at 0.9 V
+     - 9.2 to 10.8 uA
+     - 10.08 uA
+     - tt
+   * - gm of the test device against typical
+     - within 25%
+     - +23.3%
+     - slow
+   * - Mismatch sigma, worst sink
+     - 1.0%
+     - 0.52%
+     - slow
+   * - Mismatch sigma, worst source
+     - 1.0%
+     - 0.70%
+     - slow
+   * - Output change over 1.62 to 1.98 V
+     - 2%
+     - 0.057%
+     - fast
+   * - Sink change over 0.5 to 1.3 V
+     - 2%
+     - 0.029%
+     - slow
+   * - Source change over 0.3 to 1.0 V
+     - 2%
+     - 0.002%
+     - slow
+   * - Settling after a 1 us ramp, a 1 ms ramp, PD release
+     - 10 us
+     - 0.81 us
+     - slow
+   * - Settling and ripple with 2 pF across R
+     - 10 us, 1%
+     - 0.82 us, 2e-5%
+     - slow
+   * - Supply current, outputs excluded
+     - 70 uA
+     - 35.3 uA
+     - tt
+   * - Supply current under power-down at 85 C
+     - 1 uA
+     - 0.053 uA
+     - fast
+   * - Start-up path current once running
+     - 100 nA (stretch)
+     - 11.7 nA
+     - fast
+
+Changes from the long-channel design
+------------------------------------
+
+The architecture comes from a beta-multiplier reference built from CD4007 transistor arrays ("Lab 9: Design of a Beta-Multiplier Reference (BMR) using the CD4007 CMOS transistor array", EE 420L, UNLV, 2017, Pre-lab work and Experiment 1). Three parts of it could not be carried over.
+
+Start-up path
+   The discrete design started through a 100 MOhm resistor from VDD into the diode side of the loop, which bled a little current for ever. At 325 Ohm/sq a res_high_po resistor of that value would be some 300,000 squares long, so it cannot be drawn. sugarbias uses a leaker of three long pfets gated by VCN, an nfet sensor on VBN and an nfet injector on VBP. The leaker is cut off by VCN once the core runs and opened by a switch under power-down, so the start-up path draws 0.2 nA at tt and 11.7 nA at fast once running, and the start-up fires again on every release of PD.
+
+Cascoding
+   The discrete design was a plain four-transistor loop, so its current moved with VDD through the output conductance of every device, and its mirrors moved with the output voltage. sugarbias cascodes every branch. The nfet cascodes follow the wide-swing form of the self-biased cascode mirror ("NMOS self-biased cascoded current mirror", ICclopedia, Operating Point Analysis), with a separate diode bias VCN so that the units keep about 0.1 V above Vdsat. M2 gets its own bias VCR because DIBL limits the long nfet bins. The pfet cascodes are gated at VSS instead of a generated bias, which keeps every pfet unit at one Vsd. The supply moves the outputs by 0.06% at most.
+
+Resistor
+   The discrete design used a single discrete resistor and became unstable when capacitance, such as a scope probe, was placed across it (Experiment 1). sugarbias uses about 10 kOhm of res_high_po as four equal segments of W 1.41 um between two dummies. The design relies on the gate capacitance of the banks to put the poles at VBN and VBP well below 1/(R·C) for the 2 pF that the specification places across the resistor, so that the loop gain stays below one. No broken-loop AC run has been made yet. In the shunt bench, with that capacitor in place, the outputs settle in 0.82 us at slow with no sustained oscillation.

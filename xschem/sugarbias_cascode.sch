@@ -1,0 +1,71 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -400 -360 0 0 {name=p3 lab=VBP}
+C {iopin.sym} -400 -340 0 0 {name=p4 lab=VCN}
+C {iopin.sym} -400 -320 0 0 {name=p5 lab=VCR}
+C {sky130_fd_pr/pfet_01v8.sym} -200 -300 0 0 {name=M5_1 W=50 L=2.5 nf=5 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 -330 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} -180 -270 0 1 {name=l2 lab=P5}
+C {lab_pin.sym} -220 -300 0 0 {name=l3 lab=VBP}
+C {lab_pin.sym} -180 -300 0 1 {name=l4 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -300 0 0 {name=M5_2 W=50 L=2.5 nf=5 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -80 -330 0 1 {name=l5 lab=VDD}
+C {lab_pin.sym} -80 -270 0 1 {name=l6 lab=P5}
+C {lab_pin.sym} -120 -300 0 0 {name=l7 lab=VBP}
+C {lab_pin.sym} -80 -300 0 1 {name=l8 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -180 0 0 {name=M5C W=50 L=2.5 nf=5 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -80 -210 0 1 {name=l9 lab=P5}
+C {lab_pin.sym} -80 -150 0 1 {name=l10 lab=VCN}
+C {lab_pin.sym} -120 -180 0 0 {name=l11 lab=VSS}
+C {lab_pin.sym} -80 -180 0 1 {name=l12 lab=VDD}
+T {M5: a unit copy of M3, 10 uA into the VCN diode} -240 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 -40 0 0 {name=MDN W=2 L=5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -80 -70 0 1 {name=l13 lab=VCN}
+C {lab_pin.sym} -80 -10 0 1 {name=l14 lab=VSS}
+C {lab_pin.sym} -120 -40 0 0 {name=l15 lab=VCN}
+C {lab_pin.sym} -80 -40 0 1 {name=l16 lab=VSS}
+T {MDN: about five times the unit's current density, VCN near 1.0 V} -60 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=M6 W=50 L=2.5 nf=5 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -330 0 1 {name=l17 lab=VDD}
+C {lab_pin.sym} 220 -270 0 1 {name=l18 lab=P6}
+C {lab_pin.sym} 180 -300 0 0 {name=l19 lab=VBP}
+C {lab_pin.sym} 220 -300 0 1 {name=l20 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -180 0 0 {name=M6C W=25 L=2.5 nf=5 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -210 0 1 {name=l21 lab=P6}
+C {lab_pin.sym} 220 -150 0 1 {name=l22 lab=VCR}
+C {lab_pin.sym} 180 -180 0 0 {name=l23 lab=VSS}
+C {lab_pin.sym} 220 -180 0 1 {name=l24 lab=VDD}
+T {M6: one half unit, 5 uA into the VCR diode} 160 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -40 0 0 {name=MDR W=1 L=3 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -70 0 1 {name=l25 lab=VCR}
+C {lab_pin.sym} 220 -10 0 1 {name=l26 lab=VSS}
+C {lab_pin.sym} 180 -40 0 0 {name=l27 lab=VCR}
+C {lab_pin.sym} 220 -40 0 1 {name=l28 lab=VSS}
+T {MDR: sets Vds(M2) near 0.2 V through M2C} 240 -60 0 0 0.2 0.2 {}

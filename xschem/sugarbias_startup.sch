@@ -1,0 +1,73 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -400 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -400 -380 0 0 {name=p2 lab=VSS}
+C {iopin.sym} -400 -360 0 0 {name=p3 lab=PDI}
+C {iopin.sym} -400 -340 0 0 {name=p4 lab=VBN}
+C {iopin.sym} -400 -320 0 0 {name=p5 lab=VBP}
+C {iopin.sym} -400 -300 0 0 {name=p6 lab=VCN}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -400 0 0 {name=MSW W=1 L=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -80 -430 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} -80 -370 0 1 {name=l2 lab=LS}
+C {lab_pin.sym} -120 -400 0 0 {name=l3 lab=PDI}
+C {lab_pin.sym} -80 -400 0 1 {name=l4 lab=VDD}
+T {MSW: opens the leaker path under power-down} -60 -420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -300 0 0 {name=MLK1 W=0.42 L=14 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -80 -330 0 1 {name=l5 lab=LS}
+C {lab_pin.sym} -80 -270 0 1 {name=l6 lab=K1}
+C {lab_pin.sym} -120 -300 0 0 {name=l7 lab=VCN}
+C {lab_pin.sym} -80 -300 0 1 {name=l8 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -200 0 0 {name=MLK2 W=0.42 L=14 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -80 -230 0 1 {name=l9 lab=K1}
+C {lab_pin.sym} -80 -170 0 1 {name=l10 lab=K2}
+C {lab_pin.sym} -120 -200 0 0 {name=l11 lab=VCN}
+C {lab_pin.sym} -80 -200 0 1 {name=l12 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} -100 -100 0 0 {name=MLK3 W=0.42 L=14 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -80 -130 0 1 {name=l13 lab=K2}
+C {lab_pin.sym} -80 -70 0 1 {name=l14 lab=SU}
+C {lab_pin.sym} -120 -100 0 0 {name=l15 lab=VCN}
+C {lab_pin.sym} -80 -100 0 1 {name=l16 lab=VDD}
+T {leaker: three in series for W/L 1/100, since the pfet bins stop at L 20 um} -60 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 40 0 0 {name=MSN W=1 L=6 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -80 10 0 1 {name=l17 lab=SU}
+C {lab_pin.sym} -80 70 0 1 {name=l18 lab=VSS}
+C {lab_pin.sym} -120 40 0 0 {name=l19 lab=VBN}
+C {lab_pin.sym} -80 40 0 1 {name=l20 lab=VSS}
+T {MSN: small copy of M1, about 1 uA once running, clears SU} -60 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 40 0 0 {name=MINJ W=0.5 L=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 10 0 1 {name=l21 lab=VBP}
+C {lab_pin.sym} 220 70 0 1 {name=l22 lab=VSS}
+C {lab_pin.sym} 180 40 0 0 {name=l23 lab=SU}
+C {lab_pin.sym} 220 40 0 1 {name=l24 lab=VSS}
+T {MINJ: kept weak to limit the start-up overshoot, and still moves VBP by |Vtp| in under 1 us at slow} 240 20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 160 0 0 {name=MCL W=0.42 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -80 130 0 1 {name=l25 lab=SU}
+C {lab_pin.sym} -80 190 0 1 {name=l26 lab=VSS}
+C {lab_pin.sym} -120 160 0 0 {name=l27 lab=PDI}
+C {lab_pin.sym} -80 160 0 1 {name=l28 lab=VSS}
+T {MCL: holds SU low under power-down} -60 140 0 0 0.2 0.2 {}
