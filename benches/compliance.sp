@@ -30,28 +30,15 @@ vsrc6 isrc6 source_level 0
 vsrc7 isrc7 source_level 0
 
 .control
+save i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsnk4) i(vsnk5) i(vsnk6) i(vsnk7)
+save i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsrc5) i(vsrc6) i(vsrc7)
 tran 20n 94u
 
-* worst deviation from the 0.9 V current
-let sink_flat = 0
-foreach output vsnk0 vsnk1 vsnk2 vsnk3 vsnk4 vsnk5 vsnk6 vsnk7
-  meas tran reference find i($output) at=40u
-  foreach time 24u 28u 32u 36u 44u 48u 52u 56u
-    meas tran current find i($output) at=$time
-    let deviation = 100 * abs((current - reference) / reference)
-    let sink_flat = max(sink_flat, deviation)
-  end
-end
-let source_flat = 0
-foreach output vsrc0 vsrc1 vsrc2 vsrc3 vsrc4 vsrc5 vsrc6 vsrc7
-  meas tran reference find i($output) at=88u
-  foreach time 64u 68u 72u 76u 80u 84u 92u
-    meas tran current find i($output) at=$time
-    let deviation = 100 * abs((current - reference) / reference)
-    let source_flat = max(source_flat, deviation)
-  end
-end
-echo "sink_flat = $&sink_flat"
-echo "source_flat = $&source_flat"
+* waveforms for benches/transient.py
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt
++ i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsnk4) i(vsnk5) i(vsnk6) i(vsnk7)
++ i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsrc5) i(vsrc6) i(vsrc7)
 .endc
 .end

@@ -47,29 +47,12 @@ save @m.xdut.xsources.xmunit0a.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsources.xm
 save @m.xdut.xsources.xmcascode0.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsources.xmcascode0.msky130_fd_pr__pfet_01v8[vdsat]
 tran 20n 30u
 
-* output currents, uA
-foreach k 0 1 2 3 4 5 6 7
-  meas tran sink$k avg i(vsnk$k) from=28u to=30u
-  meas tran source$k avg i(vsrc$k) from=28u to=30u
-end
-let sink_sum = 0
-let source_sum = 0
-foreach k 0 1 2 3 4 5 6 7
-  let sink_sum = sink_sum - 1e6 * sink$k
-  let source_sum = source_sum + 1e6 * source$k
-end
-let sink_mean = sink_sum / 8
-let source_mean = source_sum / 8
-foreach k 0 1 2 3 4 5 6 7
-  let value = -1e6 * sink$k
-  echo "iout = $&value"
-  let deviation = 100 * (value - sink_mean) / sink_mean
-  echo "sink_dev$k = $&deviation"
-  let value = 1e6 * source$k
-  echo "iout = $&value"
-  let deviation = 100 * (value - source_mean) / source_mean
-  echo "source_dev$k = $&deviation"
-end
+* waveforms for benches/transient.py
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt
++ i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsnk4) i(vsnk5) i(vsnk6) i(vsnk7)
++ i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsrc5) i(vsrc6) i(vsrc7)
 
 * vds - vdsat of every core, bias and unit device, V
 meas tran vds_m1 find @m.xdut.xcore.xbeta.xm1_1.msky130_fd_pr__nfet_01v8[vds] at=30u

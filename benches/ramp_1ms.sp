@@ -76,90 +76,13 @@ save v(isnk0) v(isnk1) v(isnk2) v(isnk3) v(isnk4) v(isnk5) v(isnk6) v(isnk7)
 save v(isrc0) v(isrc1) v(isrc2) v(isrc3) v(isrc4) v(isrc5) v(isrc6) v(isrc7)
 tran 1u 1.04m
 
-let event = 1m
-let stop = 1.04m
-
-* final currents
-* A dead generator leaves every output at its leakage, which it then settles
-* to at once, so each final current must lie in a window of 3 to 30 uA and
-* must not move between the last two stretches of the run.
-let latest = event
-let unsettled = 0
-let peak = 0
-foreach name snk0 snk1 snk2 snk3 snk4 snk5 snk6 snk7 src0 src1 src2 src3 src4 src5 src6 src7
-  meas tran final_$name avg i(v$name) from=1.036m to=1.04m
-  meas tran early_$name avg i(v$name) from=1.03m to=1.034m
-  let final = final_$name
-  if final lt 3u
-    let unsettled = 1
-  end
-  if final gt 30u
-    let unsettled = 1
-  end
-  if abs(early_$name - final) gt 0.02 * abs(final)
-    let unsettled = 1
-  end
-  let below = i(v$name) lt 0.9 * final
-  let last = vecmax(time * below)
-  if last gt latest
-    let latest = last
-  end
-  let top = vecmax(i(v$name))
-  if top gt peak
-    let peak = top
-  end
-end
-
-* settle, us
-let settle = 1e6 * (latest - event)
-if unsettled gt 0
-  let settle = 1000
-end
-echo "settle = $&settle"
-
-* vbp below vdd - |vtp|, us from the start of the ramp
-let crossed = (v(xdut.vbp) lt v(threshold)) * (v(threshold) gt 0.05)
-let first = vecmin(time * crossed + stop * (1 - crossed))
-let vbp_on = 1e6 * first
-echo "vbp_on = $&vbp_on"
-let end = length(time) - 1
-let vtp = v(vdd)[end] - v(threshold)[end]
-echo "vtp = $&vtp"
-
-* peak output current, uA
-let peak = 1e6 * peak
-echo "peak = $&peak"
-
-* loaded output voltages, V
-let sink_low = 10
-let sink_high = 0
-let source_low = 10
-let source_high = 0
-foreach k 0 1 2 3 4 5 6 7
-  meas tran level_snk$k find v(isnk$k) at=1.04m
-  meas tran level_src$k find v(isrc$k) at=1.04m
-  if level_snk$k lt sink_low
-    let sink_low = level_snk$k
-  end
-  if level_snk$k gt sink_high
-    let sink_high = level_snk$k
-  end
-  if level_src$k lt source_low
-    let source_low = level_src$k
-  end
-  if level_src$k gt source_high
-    let source_high = level_src$k
-  end
-end
-echo "sink_low = $&sink_low"
-echo "sink_high = $&sink_high"
-echo "source_low = $&source_low"
-echo "source_high = $&source_high"
-
-* final currents, uA
-foreach name snk0 snk1 snk2 snk3 snk4 snk5 snk6 snk7 src0 src1 src2 src3 src4 src5 src6 src7
-  let value = 1e6 * final_$name
-  echo "current_$name = $&value"
-end
+* waveforms for benches/transient.py
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(vdd) v(xdut.vbp) v(threshold)
++ i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsnk4) i(vsnk5) i(vsnk6) i(vsnk7)
++ i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsrc5) i(vsrc6) i(vsrc7)
++ v(isnk0) v(isnk1) v(isnk2) v(isnk3) v(isnk4) v(isnk5) v(isnk6) v(isnk7)
++ v(isrc0) v(isrc1) v(isrc2) v(isrc3) v(isrc4) v(isrc5) v(isrc6) v(isrc7)
 .endc
 .end

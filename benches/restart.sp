@@ -69,63 +69,11 @@ save i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsnk4) i(vsnk5) i(vsnk6) i(vsnk7)
 save i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsrc5) i(vsrc6) i(vsrc7)
 tran 0.5u 1236u
 
-* running currents before the first drop
-* Each output is compared with its own running current, which must lie in a
-* window of 3 to 30 uA, and must return to it within 2% after every drop.
-let unsettled = 0
-let latest1 = 42u
-let latest2 = 174u
-let latest3 = 1206u
-let cycle1 = (time gt 42u) * (time lt 72u)
-let cycle2 = (time gt 174u) * (time lt 204u)
-let cycle3 = time gt 1206u
-foreach name snk0 snk1 snk2 snk3 snk4 snk5 snk6 snk7 src0 src1 src2 src3 src4 src5 src6 src7
-  meas tran running_$name avg i(v$name) from=25u to=30u
-  meas tran back1_$name avg i(v$name) from=67u to=72u
-  meas tran back2_$name avg i(v$name) from=199u to=204u
-  meas tran back3_$name avg i(v$name) from=1231u to=1236u
-  let running = running_$name
-  if running lt 3u
-    let unsettled = 1
-  end
-  if running gt 30u
-    let unsettled = 1
-  end
-  let below = i(v$name) lt 0.9 * running
-  foreach k 1 2 3
-    let back = back{$k}_$name
-    if abs(back - running) gt 0.02 * abs(running)
-      let unsettled = 1
-    end
-    let last = vecmax(time * below * cycle$k)
-    if last gt latest$k
-      let latest$k = last
-    end
-  end
-end
-
-* settle after each return of the supply, us
-let settle_10us = 1e6 * (latest1 - 42u)
-let settle_100us = 1e6 * (latest2 - 174u)
-let settle_1ms = 1e6 * (latest3 - 1206u)
-let settle = settle_10us
-if settle_100us gt settle
-  let settle = settle_100us
-end
-if settle_1ms gt settle
-  let settle = settle_1ms
-end
-if unsettled gt 0
-  let settle = 1000
-end
-echo "settle = $&settle"
-echo "settle_10us = $&settle_10us"
-echo "settle_100us = $&settle_100us"
-echo "settle_1ms = $&settle_1ms"
-
-* vcn as the supply starts to return, V
-meas tran vcn_10us find v(xdut.vcn) at=41u
-meas tran vcn_100us find v(xdut.vcn) at=173u
-meas tran vcn_1ms find v(xdut.vcn) at=1205u
+* waveforms for benches/transient.py
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(xdut.vcn)
++ i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsnk4) i(vsnk5) i(vsnk6) i(vsnk7)
++ i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsrc5) i(vsrc6) i(vsrc7)
 .endc
 .end

@@ -73,108 +73,13 @@ save v(isnk0) v(isnk1) v(isnk2) v(isnk3) v(isnk4) v(isnk5) v(isnk6) v(isnk7)
 save v(isrc0) v(isrc1) v(isrc2) v(isrc3) v(isrc4) v(isrc5) v(isrc6) v(isrc7)
 tran 20n 100u
 
-let ramp_end = 1u
-let assert = 45u
-let release = 55u
-let stop = 100u
-
-* running currents before power-down
-* Each output is compared with its own running current, which must lie in a
-* window of 3 to 30 uA, so a generator that never starts cannot pass on its
-* leakage. The outputs must also turn off under power-down and come back
-* within 2% of their running currents.
-let ramp_latest = ramp_end
-let release_latest = release
-let unsettled = 0
-let ripple = 0
-let peak = 0
-let before = time lt assert
-let after = time gt release
-foreach name snk0 snk1 snk2 snk3 snk4 snk5 snk6 snk7 src0 src1 src2 src3 src4 src5 src6 src7
-  meas tran running_$name avg i(v$name) from=41u to=45u
-  meas tran down_$name max i(v$name) from=54u to=55u
-  meas tran final_$name avg i(v$name) from=95u to=100u
-  meas tran ramp_pp_$name pp i(v$name) from=21u to=41u
-  meas tran release_pp_$name pp i(v$name) from=75u to=95u
-  let running = running_$name
-  if running lt 3u
-    let unsettled = 1
-  end
-  if running gt 30u
-    let unsettled = 1
-  end
-  if abs(final_$name - running) gt 0.02 * abs(running)
-    let unsettled = 1
-  end
-  if down_$name gt 0.1 * running
-    let unsettled = 1
-  end
-  let below = i(v$name) lt 0.9 * running
-  let last = vecmax(time * below * before)
-  if last gt ramp_latest
-    let ramp_latest = last
-  end
-  let last = vecmax(time * below * after)
-  if last gt release_latest
-    let release_latest = last
-  end
-  if ramp_pp_$name gt ripple * running
-    let ripple = ramp_pp_$name / running
-  end
-  if release_pp_$name gt ripple * running
-    let ripple = release_pp_$name / running
-  end
-  let top = vecmax(i(v$name))
-  if top gt peak
-    let peak = top
-  end
-end
-
-* settle, us, and ripple, percent
-let ramp_settle = 1e6 * (ramp_latest - ramp_end)
-let release_settle = 1e6 * (release_latest - release)
-let settle = ramp_settle
-if release_settle gt settle
-  let settle = release_settle
-end
-let ripple = 100 * ripple
-if unsettled gt 0
-  let settle = 1000
-  let ripple = 100
-end
-echo "settle = $&settle"
-echo "ripple = $&ripple"
-echo "ramp_settle = $&ramp_settle"
-echo "release_settle = $&release_settle"
-
-* peak output current, uA
-let peak = 1e6 * peak
-echo "peak = $&peak"
-
-* loaded output voltages, V
-let sink_low = 10
-let sink_high = 0
-let source_low = 10
-let source_high = 0
-foreach k 0 1 2 3 4 5 6 7
-  meas tran level_snk$k find v(isnk$k) at=100u
-  meas tran level_src$k find v(isrc$k) at=100u
-  if level_snk$k lt sink_low
-    let sink_low = level_snk$k
-  end
-  if level_snk$k gt sink_high
-    let sink_high = level_snk$k
-  end
-  if level_src$k lt source_low
-    let source_low = level_src$k
-  end
-  if level_src$k gt source_high
-    let source_high = level_src$k
-  end
-end
-echo "sink_low = $&sink_low"
-echo "sink_high = $&sink_high"
-echo "source_low = $&source_low"
-echo "source_high = $&source_high"
+* waveforms for benches/transient.py
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt
++ i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsnk4) i(vsnk5) i(vsnk6) i(vsnk7)
++ i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsrc5) i(vsrc6) i(vsrc7)
++ v(isnk0) v(isnk1) v(isnk2) v(isnk3) v(isnk4) v(isnk5) v(isnk6) v(isnk7)
++ v(isrc0) v(isrc1) v(isrc2) v(isrc3) v(isrc4) v(isrc5) v(isrc6) v(isrc7)
 .endc
 .end

@@ -27,24 +27,15 @@ vsrc6 isrc6 0 0.9
 vsrc7 isrc7 0 0.9
 
 .control
+save i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsnk4) i(vsnk5) i(vsnk6) i(vsnk7)
+save i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsrc5) i(vsrc6) i(vsrc7)
 tran 20n 60u
 
-* each output at the end of each plateau
-let change = 0
-foreach output vsnk0 vsnk1 vsnk2 vsnk3 vsnk4 vsnk5 vsnk6 vsnk7 vsrc0 vsrc1 vsrc2 vsrc3 vsrc4 vsrc5 vsrc6 vsrc7
-  meas tran at162 find i($output) at=20u
-  meas tran at171 find i($output) at=30u
-  meas tran at180 find i($output) at=40u
-  meas tran at189 find i($output) at=50u
-  meas tran at198 find i($output) at=60u
-  let highest = max(max(max(abs(at162), abs(at171)), max(abs(at180), abs(at189))), abs(at198))
-  let lowest = min(min(min(abs(at162), abs(at171)), min(abs(at180), abs(at189))), abs(at198))
-  let spread = 100 * (highest - lowest) / abs(at180)
-  echo "change_$output = $&spread"
-  let change = max(change, spread)
-  let current = 1e6 * abs(at180)
-  echo "iout_$output = $&current"
-end
-echo "change = $&change"
+* waveforms for benches/transient.py
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt
++ i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsnk4) i(vsnk5) i(vsnk6) i(vsnk7)
++ i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsrc5) i(vsrc6) i(vsrc7)
 .endc
 .end

@@ -81,7 +81,7 @@ The sign-off run of 2026-12-25 (``make check``) gives the figures below over the
      - slow
    * - Settling after a 1 us ramp, a 1 ms ramp, PD release
      - 10 us
-     - 0.81 us
+     - 0.82 us
      - slow
    * - Settling and ripple with 2 pF across R
      - 10 us, 1%

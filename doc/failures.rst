@@ -32,3 +32,8 @@ Swapped saturation margins in the op bench
 ------------------------------------------
 
 The op bench first printed a negative Vds - Vdsat for every pfet. The bench read Vdsat into the Vds figure and Vds into the Vdsat figure for the pfets. The reads were corrected, and every pfet now shows 0.06 V or more at the three corners.
+
+Start-up overshoot
+------------------
+
+The first injector (W 2 um, L 0.5 um) pulled VBP down to about 0.37 V before the sensor turned it off, so every output peaked at 120 to 330 uA during start-up and the supply saw a spike of several milliamperes. The injector was made W 0.5 um and L 2 um. The peak output current is now 24 to 39 uA, and VBP still passes VDD - |Vtp| within 0.65 us of power-down release at slow.

@@ -29,9 +29,9 @@ Sign-off figures from `signoff run signoff/sugarbias.toml` (the run that `make c
 | Output change over 1.62 to 1.98 V | 2 % | 0.057 % | fast | met on the schematic |
 | Sink compliance, 0.5 to 1.3 V | 2 % | 0.029 % | slow | met on the schematic |
 | Source compliance, 0.3 to 1.0 V | 2 % | 0.0022 % | slow | met on the schematic |
-| Settling after a 1 us supply ramp | 10 us | 0.75 us | slow | met on the schematic |
+| Settling after a 1 us supply ramp | 10 us | 0.76 us | slow | met on the schematic |
 | Settling after a 1 ms supply ramp | 10 us | 0 us | all | met on the schematic |
-| Settling after power-down release | 10 us | 0.81 us | slow | met on the schematic |
+| Settling after power-down release | 10 us | 0.82 us | slow | met on the schematic |
 | Settling with 2 pF across the resistor | 10 us | 0.82 us | slow | met on the schematic |
 | Ripple with 2 pF across the resistor | 1 % | 1.9e-5 % | slow | met on the schematic |
 | Supply current, outputs excluded | 70 uA | 35.3 uA | tt | met on the schematic |
@@ -61,7 +61,7 @@ The generator has no clocked logic. PD is a static level buffered by two transis
 |---|---|
 | `xschem/` | the seven leaf cells as xschem schematics; `make_banks.py` writes the two bank schematics |
 | `spice/` | `sugarbias_core` and the top `sugarbias`, hand-written SPICE with estimated wire loads |
-| `benches/` | the ngspice testbenches and the gm command |
+| `benches/` | the ngspice testbenches, the gm command and `transient.py`, which reads the benches' waveforms and prints their figures |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the project's own measurements, their inputs and the planted faults |
 | `doc/` | datasheet, design notes, design review and design failures |
