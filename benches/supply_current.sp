@@ -32,7 +32,6 @@ vsrc7 isrc7 0 0.9
 .control
 save i(vpin) i(vsnk0)
 save i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsrc5) i(vsrc6) i(vsrc7)
-save @m.xdut.xcore.xstartup.xmsw.msky130_fd_pr__pfet_01v8[id]
 tran 1u 50u
 
 * supply current less what leaves the source outputs
@@ -55,12 +54,5 @@ echo "idd = $&idd"
 let idd_pd = 1e6 * down
 echo "idd_pd = $&idd_pd"
 
-* start-up path once running, nA
-meas tran leaker avg @m.xdut.xcore.xstartup.xmsw.msky130_fd_pr__pfet_01v8[id] from=20u to=25u
-let startup_idle = 1e9 * abs(leaker)
-if abs(sink_running) lt 3u
-  let startup_idle = 1000
-end
-echo "startup_idle = $&startup_idle"
 .endc
 .end

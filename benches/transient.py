@@ -12,6 +12,7 @@ WAVES = "waves.txt"
 SINKS = [f"snk{k}" for k in range(8)]
 SOURCES = [f"src{k}" for k in range(8)]
 OUTPUTS = SINKS + SOURCES
+SU = "v(xdut.xcore.su)"
 
 # a running output outside this window is a dead or a runaway generator
 LOWEST = 3e-6
@@ -274,6 +275,30 @@ def restart(waves, before, drops):
     return figures + [(f"vcn_{label}", value_at(waves, waves["v(xdut.vcn)"], off[1])) for label, off, *_ in drops]
 
 
+def brownout(waves, before, dips):
+    fault = False
+    settles = {label: 0.0 for label, *_ in dips}
+    for current in metered(waves).values():
+        reference = average(waves, current, *before)
+        if not running(reference):
+            fault = True
+        for label, event, back in dips:
+            if not agrees(average(waves, current, *back), reference):
+                fault = True
+            settles[label] = max(settles[label], settle_time(waves, current, SETTLED * reference, event, back[1]))
+
+    figures = [("settle", FAILED_SETTLE if fault else 1e6 * max(settles.values()))]
+    return figures + [(f"settle_{label}", 1e6 * value) for label, value in settles.items()]
+
+
+def excursion(waves):
+    """How far the start-up node SU goes beyond either rail, zero while it stays inside."""
+    node, supply = waves[SU], waves["v(vdd)"]
+    high = max(su - vdd for su, vdd in zip(node, supply))
+    low = max(-su for su in node)
+    return [("su_high", max(0.0, high)), ("su_low", max(0.0, low))]
+
+
 def banks(waves, start, stop):
     currents = {name: average(waves, values, start, stop) for name, values in held(waves).items()}
 
@@ -329,6 +354,13 @@ def reference_and_steps(text):
     return seconds(reference), times(steps)
 
 
+def dip(words):
+    label, event, back = words
+    if not re.fullmatch(r"\w+", label):
+        raise argparse.ArgumentTypeError(f"'{label}' is not a label for a figure name")
+    return label, seconds(event), span(back)
+
+
 def drop(words):
     label, off, event, back = words
     if not re.fullmatch(r"\w+", label):
@@ -344,6 +376,7 @@ def parser():
     kind.add_argument("--event", type=seconds, required=True)
     kind.add_argument("--early", type=span, required=True)
     kind.add_argument("--final", type=span, required=True)
+    kind.add_argument("--startup", action="store_true", help="the deck saves the start-up node for su_high and su_low")
 
     kind = kinds.add_parser("powerdown")
     kind.add_argument("--running", type=span, required=True)
@@ -353,10 +386,15 @@ def parser():
     kind.add_argument("--ramp", type=span, help="end of the supply ramp and last time judged after it")
     kind.add_argument("--ripple", type=span, action="append", default=[])
     kind.add_argument("--threshold", action="store_true", help="the deck has the threshold reference for vbp_on")
+    kind.add_argument("--startup", action="store_true", help="the deck saves the start-up node for su_high and su_low")
 
     kind = kinds.add_parser("restart")
     kind.add_argument("--running", type=span, required=True)
     kind.add_argument("--drop", nargs=4, action="append", required=True, metavar=("LABEL", "OFF", "RETURN", "BACK"))
+
+    kind = kinds.add_parser("brownout")
+    kind.add_argument("--running", type=span, required=True)
+    kind.add_argument("--dip", nargs=3, action="append", required=True, metavar=("LABEL", "RETURN", "BACK"))
 
     kind = kinds.add_parser("banks")
     kind.add_argument("--window", type=span, required=True)
@@ -381,17 +419,22 @@ def columns(options):
         needed += levels
     if options.kind == "restart":
         needed.append("v(xdut.vcn)")
+    if getattr(options, "startup", False):
+        needed += [SU, "v(vdd)"]
     return needed
 
 
 def figures(options, waves):
     if missing := [name for name in columns(options) if name not in waves.columns]:
         raise WaveError(f"{waves.where} has no column {', '.join(missing)}")
+    extra = excursion(waves) if getattr(options, "startup", False) else []
     if options.kind == "ramp":
-        return ramp(waves, options.event, options.early, options.final)
+        return ramp(waves, options.event, options.early, options.final) + extra
     if options.kind == "powerdown":
         return powerdown(waves, options.running, options.off, options.final, options.release,
-                         options.ramp, options.ripple, options.threshold)
+                         options.ramp, options.ripple, options.threshold) + extra
+    if options.kind == "brownout":
+        return brownout(waves, options.running, options.dip)
     if options.kind == "restart":
         return restart(waves, options.running, options.drop)
     if options.kind == "banks":
@@ -404,11 +447,13 @@ def figures(options, waves):
 def arguments(argv=None):
     commands = parser()
     options = commands.parse_args(argv)
-    if options.kind == "restart":
-        try:
+    try:
+        if options.kind == "restart":
             options.drop = [drop(words) for words in options.drop]
-        except argparse.ArgumentTypeError as error:
-            commands.error(f"argument --drop: {error}")
+        if options.kind == "brownout":
+            options.dip = [dip(words) for words in options.dip]
+    except argparse.ArgumentTypeError as error:
+        commands.error(f"argument --{options.kind == 'restart' and 'drop' or 'dip'}: {error}")
     return options
 
 

@@ -10,7 +10,7 @@ M1 (one unit) and M2 (four units) share the gate VBN. M2's source sits on R, so 
 
 The nfet cascodes M1C and each sink cascode take their gate from VCN, an nfet diode run at about five times the unit's current density, which holds every sink unit at the same Vds as M1. M2 has its own cascode on VCR, which holds Vds(M2) near 0.2 V, because the long nfet bins of the PDK are limited by DIBL at any length. Every pfet cascode has its gate at VSS, so every pfet unit sees the same Vsd at any supply and the mirror ratios do not move with the supply.
 
-At power-up a leaker gated by VCN pulls the start-up node SU high and an injector pulls VBP down until the core conducts. A sensor gated by VBN then clears SU. Power-down clamps VBN, VCN and VCR to VSS and VBP to VDD, opens the leaker and clamps SU, so on release the core is in its zero state and starts again as at power-up.
+At power-up a leaker gated by VCN pulls the start-up node SU high and an injector pulls VBP down until the core conducts. A sensor gated by VBN, in series with a cascode gated by VCN, then clears SU. A bleed of about 650 kOhm lets VCN fall whenever the supply collapses, so the sensor opens and the start-up acts again after a supply dip, even while the bank gates still hold VBN. Power-down clamps VBN, VCN and VCR to VSS and VBP to VDD, opens the leaker and clamps SU, so on release the core is in its zero state and starts again as at power-up.
 
 Pins
 ----
@@ -106,10 +106,10 @@ Changes from the long-channel design
 The architecture comes from a beta-multiplier reference built from CD4007 transistor arrays ("Lab 9: Design of a Beta-Multiplier Reference (BMR) using the CD4007 CMOS transistor array", EE 420L, UNLV, 2017, Pre-lab work and Experiment 1). Three parts of it could not be carried over.
 
 Start-up path
-   The discrete design started through a 100 MOhm resistor from VDD into the diode side of the loop, which bled a little current for ever. At 325 Ohm/sq a res_high_po resistor of that value would be some 300,000 squares long, so it cannot be drawn. sugarbias uses a leaker of three long pfets gated by VCN, an nfet sensor on VBN and an nfet injector on VBP. The leaker is cut off by VCN once the core runs and opened by a switch under power-down, so the start-up path draws 0.2 nA at tt and 11.7 nA at fast once running, and the start-up fires again on every release of PD.
+   The discrete design started through a 100 MOhm resistor from VDD into the diode side of the loop, which bled a little current for ever. At 325 Ohm/sq a res_high_po resistor of that value would be some 300,000 squares long, so it cannot be drawn. sugarbias uses a leaker of three long pfets gated by VCN, an nfet sensor on VBN with a cascode on VCN, and an nfet injector on VBP. The leaker is cut off by VCN once the core runs and opened by a switch under power-down, so the start-up path draws 0.41 nA at tt and 14.6 nA at fast once running (``make margins``, schematic), and the start-up fires again on every release of PD and after every supply dip.
 
 Cascoding
-   The discrete design was a plain four-transistor loop, so its current moved with VDD through the output conductance of every device, and its mirrors moved with the output voltage. sugarbias cascodes every branch. The nfet cascodes follow the wide-swing form of the self-biased cascode mirror ("NMOS self-biased cascoded current mirror", ICclopedia, Operating Point Analysis), with a separate diode bias VCN so that the units keep about 0.1 V above Vdsat. M2 gets its own bias VCR because DIBL limits the long nfet bins. The pfet cascodes are gated at VSS instead of a generated bias, which keeps every pfet unit at one Vsd. The supply moves the outputs by 0.06% at most.
+   The discrete design was a plain four-transistor loop, so its current moved with VDD through the output conductance of every device, and its mirrors moved with the output voltage. sugarbias cascodes every branch. The nfet cascodes follow the wide-swing form of the self-biased cascode mirror ("NMOS self-biased cascoded current mirror", ICclopedia, Operating Point Analysis), with a separate diode bias VCN so that the units keep about 0.1 V above Vdsat. M2 gets its own bias VCR because DIBL limits the long nfet bins. The pfet cascodes are gated at VSS instead of a generated bias, which keeps every pfet unit at one Vsd. SUPPLY_CHANGE_SENTENCE
 
 Resistor
-   The discrete design used a single discrete resistor and became unstable when capacitance, such as a scope probe, was placed across it (Experiment 1). sugarbias uses about 10 kOhm of res_high_po as four equal segments of W 1.41 um between two dummies. The design relies on the gate capacitance of the banks to put the poles at VBN and VBP well below 1/(R·C) for the 2 pF that the specification places across the resistor, so that the loop gain stays below one. No broken-loop AC run has been made yet. In the shunt bench, with that capacitor in place, the outputs settle in 0.82 us at slow with no sustained oscillation.
+   The discrete design used a single discrete resistor and became unstable when capacitance, such as a scope probe, was placed across it (Experiment 1). sugarbias uses about 10 kOhm of res_high_po as 24 equal segments of W 1.41 um between two dummies. The design relies on the gate capacitance of the banks to put the poles at VBN and VBP well below 1/(R·C) for the 2 pF that the specification places across the resistor, so that the loop gain stays below one. A broken-loop AC run of the core (``make loop``, schematic) gives a DC loop gain of +0.62 to +0.63 and no zero-phase point with a larger gain up to 30 pF across R. The loop reaches +1 only with 68 to 75 pF across R. SHUNT_SENTENCE

@@ -1,12 +1,12 @@
 Design notes
 ============
 
-The figures here come from the schematic netlists with junction areas and estimated wire loads. Each table names the run that made it. They replace the estimates of the plan where the two differ.
+The core, the sink bank and the source bank are drawn, and the sign-off simulates their extractions (capacitance only). The routes of the top between them are still estimated wire loads of 30 fF on each of VBN, VCN and VBP. Each table names the run that made it. A schematic run uses ``--schematic`` and the netlists that xschem writes, with junction areas from the kit's symbols.
 
 Devices
 -------
 
-The device bench (``make devices``, which runs ``signoff sim signoff/sugarbias.toml devices --corner tt,slow,fast``) forces 10 uA into a diode-connected nfet unit (two halves of 4.5 um by 6 um) and a pfet unit (two halves of 50 um by 2.5 um), and reads M1 inside the running generator. The threshold is the model's own at the operating point. The slope factor n comes from the nfet unit at 1 nA, and M1's inversion coefficient from its gm/Id and n.
+The device bench (``make devices``, schematic, run ``build/devices``) forces 10 uA into a diode-connected nfet unit (two halves of 4.5 um by 6 um) and a pfet unit (two halves of 50 um by 2.5 um), and reads M1 inside the running generator. The threshold is the model's own at the operating point. The slope factor n comes from the nfet unit at 1 nA, and M1's inversion coefficient from its gm/Id and n.
 
 .. list-table::
    :header-rows: 1
@@ -36,19 +36,19 @@ The device bench (``make devices``, which runs ``signoff sim signoff/sugarbias.t
      - 1.48
      - 1.47
    * - M1 inversion coefficient
-     - 7.3
-     - 9.2
-     - 5.5
+     - 7.5
+     - 9.0
+     - 5.9
    * - resistor (kOhm)
-     - 9.96
-     - 8.22
-     - 11.76
+     - 9.99
+     - 8.46
+     - 11.56
    * - gm1·R
-     - 0.816
-     - 0.824
-     - 0.820
+     - 0.812
+     - 0.822
+     - 0.813
 
-M1 runs at an inversion coefficient of 5 to 9, lower than the 12 of the plan, and gm1·R is 0.82 rather than 0.75. gm1·R moves by 1.0% at slow and 0.5% at fast, inside the 2% budget. The resistor moves by -17.4% and +18.1%, so the gm row is set almost entirely by the resistor corner.
+The resistor moves by -15.3% and +15.8%. gm1·R moves by +1.2% at slow and +0.1% at fast.
 
 Core sizes
 ----------
@@ -65,155 +65,498 @@ Core sizes
    * - M2
      - eight halves as M1
      - four units of M1
+   * - MD1, MD2
+     - as one half of M1
+     - dummies at the ends of the M1 and M2 row
    * - M1C, each sink cascode
      - W 20 um, L 2 um, two fingers
-     - a low Vgs leaves M1 about 0.1 V above Vdsat
+     - a low Vgs leaves M1 about 0.07 V above Vdsat
    * - M2C
      - W 80 um, L 2 um, eight fingers
      - four M1C, on its own bias VCR
-   * - M3, M4, M5, each source unit
+   * - M3, M4, M5
+     - two halves, W 111 um, L 5 um, ten fingers
+     - 1110 um² a device, so that the mirror's mismatch no longer sets the gm spread
+   * - M6
+     - one half of M5
+     - 5 uA into the VCR diode
+   * - MDP1, MDP2
+     - as one half of M3
+     - dummies at the ends of the mirror group
+   * - each source unit
      - two halves, W 50 um, L 2.5 um, five fingers
      - W/L 20 for a small overdrive; 250 um² a unit for matching
-   * - M3C, M4C, M5C, each source cascode
+   * - M3C, M4C, each source cascode
      - W 50 um, L 2.5 um, five fingers
      - one unit half, gate at VSS
-   * - M6, M6C
-     - one unit half and half a cascode
-     - 5 uA into the VCR diode
+   * - M5C, M6C
+     - W 12.5 um and W 6 um, L 2.5 um
+     - narrower than the others to raise Vsg where VCN and VCR are high
    * - MDN
      - W 2 um, L 5 um
      - about five times the unit's current density, VCN near 1.0 V
    * - MDR
      - W 1 um, L 3 um
-     - sets VCR near 0.93 V, so Vds(M2) is about 0.2 V
+     - sets VCR so that Vds(M2) is about 0.2 V
+   * - RB1 to RB8
+     - res_high_po, W 0.35 um, L 80 um each, in series
+     - about 650 kOhm from VCN to VSS, so that VCN falls while the supply is low
    * - R
-     - four segments of res_high_po, W 1.41 um, L 9.6 um
-     - 9.96 kOhm at tt, with two end dummies
+     - 24 segments of res_high_po, W 1.41 um, L 0.6 um, two end dummies
+     - 9.99 kOhm at tt. The heads of the short segments have no temperature coefficient, which narrows the corner spread.
 
-Operating point
----------------
-
-The op bench (``signoff sim signoff/sugarbias.toml op --corner tt,slow,fast --samples 0``) starts the generator from a 1 us supply ramp with every output held at 0.9 V and prints Vds - Vdsat of every core, bias and unit device at 30 us. For a pfet it is Vsd - |Vdsat|.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Device
-     - tt (V)
-     - slow (V)
-     - fast (V)
-   * - M1
-     - 0.110
-     - 0.108
-     - 0.103
-   * - M1C
-     - 0.353
-     - 0.453
-     - 0.278
-   * - M2
-     - 0.085
-     - 0.093
-     - 0.072
-   * - M2C
-     - 0.349
-     - 0.086
-     - 0.624
-   * - M3
-     - 0.450
-     - 0.222
-     - 0.677
-   * - M3C
-     - 0.362
-     - 0.398
-     - 0.341
-   * - M4
-     - 0.450
-     - 0.222
-     - 0.676
-   * - M4C
-     - 0.419
-     - 0.797
-     - 0.061
-   * - M5
-     - 0.449
-     - 0.221
-     - 0.676
-   * - M5C
-     - 0.111
-     - 0.178
-     - 0.079
-   * - M6
-     - 0.458
-     - 0.231
-     - 0.685
-   * - M6C
-     - 0.193
-     - 0.229
-     - 0.183
-   * - MDR
-     - 0.608
-     - 0.687
-     - 0.536
-   * - sink 0 unit
-     - 0.111
-     - 0.108
-     - 0.104
-   * - sink 0 cascode
-     - 0.481
-     - 0.542
-     - 0.450
-   * - source 0 unit
-     - 0.449
-     - 0.222
-     - 0.677
-   * - source 0 cascode
-     - 0.234
-     - 0.309
-     - 0.169
-
-Every device keeps 50 mV or more. The tightest are M4C at fast (61 mV), because VBP rises with the supply while the cascode's source does not, and M2 at fast (72 mV). The output current is 10.08 uA at tt, 10.64 uA at slow and 9.12 uA at fast.
-
-Because every pfet cascode has its gate at VSS and the same current density, every pfet unit sees the same Vsd at any supply. The supply sweep (vdd_sweep) moves the outputs by 0.05% at every corner.
+The source units stay as they were, so the core mirror (L 5 um) and the source units (L 2.5 um) no longer have the same length. Their ratio then moves a little with the supply, and supply_change rose from 0.06% to 0.25% at slow. That is inside the 2% row.
 
 gm of the test device
 ---------------------
 
-The gm bench simulates two halves sized as M1 as a source follower on sink 0, gate at 1.5 V, at the corner and under the typical models at 1.8 V and 27 C from the same netlist (``signoff sim signoff/sugarbias.toml gm --corner tt,slow,fast``).
+The gm bench simulates two halves sized as M1 as a source follower on sink 0, gate at 1.5 V, at the corner and under the typical models at 1.8 V and 27 C from the same netlist. The own row gm_track_mismatch requires every one of 40 mismatch samples to stay within 25% at slow and fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - First cut
+     - Now
+   * - nominal deviation at slow (%)
+     - +23.3
+     - +20.7
+   * - nominal deviation at fast (%)
+     - -15.0
+     - -13.6
+   * - 40 samples at slow (%)
+     - 18.9 to 27.1
+     - 18.2 to 22.6
+   * - sigma at slow (%)
+     - 1.8
+     - 1.08
+   * - 40 samples at fast (%)
+     -
+     - -15.0 to -12.6
+   * - sigma at fast (%)
+     -
+     - 0.58
+
+The first-cut figures are those of the design review. The present figures are the schematic run ``signoff sim signoff/sugarbias.toml gm --corner slow,fast --samples 40 --schematic`` (run ``build/lead3``).
+
+The nominal +20.7% at slow is made of 1/R (+18.1%), the cold lift of gm1·R (+1.2%) and the follower's body effect and the remaining terms (+0.9%). The 24 short segments take 3 points off 1/R.
+
+The sigma at slow was 1.8%, of which M3 and M4 gave 1.6%, M1 and M2 0.7% and the resistor segments 0.4%. M3 and M4 now have 4.4 times the area at about the same W/L, so their share scales to about 0.76%. M1 and M2 are unchanged at about 0.7%. The resistor has 24 segments of 0.85 um² in place of four of 13.5 um², so its share grows to about 0.65% if it follows the area. These shares are estimated by scaling and were not simulated one group at a time. Together they give about 1.2%, against the 1.08% measured. M1 and M2 were not enlarged, because their share is now no larger than the others and a larger M1 would move the sink units, which are the same device.
+
+Nothing cancels the cold lift of gm1·R. It is 1.2 points of the 4.3 points of margin at slow.
+
+Saturation margins
+------------------
+
+``make margins`` runs benches/margins.sp on the schematic at the three corners and the 24 crossings (run ``build/margins``). It starts the generator from a 1 us ramp with every output held at 0.9 V and prints Vds - Vdsat of the core, bias and unit devices at 30 us. For a pfet it is Vsd - |Vdsat|.
+
+.. list-table::
+   :header-rows: 1
+
+At the three corners every device keeps 66 mV or more. At the crossings the tightest nfets are M1 and the sink units at ff, 1.62 V, -40 C with high R (47 mV). M4C keeps 39 mV at fs, 1.98 V, 85 C.
+
+Hot cascodes
+~~~~~~~~~~~~
+
+The bias branches' pfet cascodes M5C and M6C leave saturation at 85 C with low R or with fs, where the core current is highest and |Vtp| lowest. The cases below 25 mV are these.
+
+* - Device
+     - tt (mV)
+     - slow (mV)
+     - fast (mV)
+     - least over the crossings (mV)
+     - at
+   * - M1
+     - 76
+     - 70
+     - 74
+     - 47
+     - ff, 1.62 V, -40 C, high R
+   * - M1C
+     - 387
+     - 492
+     - 307
+     - 258
+     - ff, 1.98 V, 85 C, low R
+   * - M2
+     - 84
+     - 90
+     - 72
+     - 60
+     - ff, 1.62 V, -40 C, high R
+   * - M2C
+     - 348
+     - 93
+     - 615
+     - 53
+     - ss, 1.62 V, 85 C, low R
+   * - MDR
+     - 608
+     - 686
+     - 538
+     - 538
+     - ff, 1.62 V, 85 C, high R
+   * - sink 0 unit
+     - 77
+     - 70
+     - 75
+     - 48
+     - ff, 1.62 V, -40 C, high R
+   * - sink 0 cascode
+     - 515
+     - 584
+     - 474
+     - 313
+     - ss, 1.98 V, 85 C, low R
+   * - M3
+     - 454
+     - 229
+     - 678
+     - 227
+     - sf, 1.62 V, -40 C
+   * - M3C
+     - 361
+     - 401
+     - 336
+     - 177
+     - fs, 1.62 V, 85 C
+   * - M4
+     - 454
+     - 229
+     - 677
+     - 228
+     - sf, 1.62 V, -40 C
+   * - M4C
+     - 420
+     - 795
+     - 66
+     - 39
+     - fs, 1.98 V, 85 C
+   * - M5
+     - 342
+     - 133
+     - 556
+     - 111
+     - ss, 1.62 V, 85 C, low R
+   * - M5C
+     - 162
+     - 236
+     - 122
+     - -143
+     - ss, 1.62 V, 85 C, low R
+   * - M6
+     - 343
+     - 134
+     - 557
+     - 133
+     - ss, 1.62 V, 85 C, low R
+   * - M6C
+     - 207
+     - 249
+     - 194
+     - -57
+     - ss, 1.62 V, 85 C, low R
+   * - source 0 unit
+     - 448
+     - 224
+     - 671
+     - 224
+     - sf, 1.62 V, -40 C
+   * - source 0 cascode
+     - 234
+     - 309
+     - 170
+     - 92
+     - fs, 1.62 V, 85 C
+
+M5 and M6 stay in saturation at every one of these crossings (110 mV or more), so the currents into the VCN and VCR diodes are still copies of the core current, and VCN and VCR are still set by them. What is lost is the cascodes' isolation of M5 and M6 from VCN and VCR, so their currents follow those voltages through their own output conductance. The crossings table shows the effect on the outputs. VCN cannot simply be lowered, because M1 keeps only 47 mV at the cold crossing with high R.
+
+Start-up and power-down
+-----------------------
+
+At power-up VCN is low, so the leaker (three pfets of W 0.42 um and L 14 um in series, gates on VCN) pulls the start-up node SU high through the PD switch MSW, and the injector (W 0.5 um, L 2 um) pulls VBP down. SU carries an nfet capacitor of 25 um² to VSS (MCK), which takes up the leaker's channel charge when VCN rises. Once the core conducts, the sensor (W 1 um, L 6 um, gate on VBN) and its cascode MSNC (W 1 um, L 1 um, gate on VCN) pull SU low and the injector turns off, while VCN rising nearly turns the leaker off.
+
+The sensor needs both VBN and VCN. After a supply dip, VBN keeps its charge on the bank gates while the pfets are off, and a sensor on VBN alone held the injector off, so the first cut took 10.1 us to recover from a dip to 0.85 V at slow. The bleed RB1 to RB8 lets VCN fall while the supply is low. MSNC then opens the sensor whatever VBN holds, and the injector acts until the core carries current again.
+
+Under power-down, two inverters buffer PD, nfet clamps pull VBN, VCN and VCR to VSS, a pfet clamp pulls VBP to VDD, the leaker's switch opens and SU is clamped low.
+
+The transient benches give the figures below on the schematic (run ``build/schematic``, ``signoff sim signoff/sugarbias.toml ... --corner tt,slow,fast --schematic``). The figures on the extracted cells are in the comparison table further down.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Settling after a 1 us ramp (us)
+     - 1.69
+     - 2.48
+     - 1.24
+   * - VBP past VDD - |Vtp| after the ramp (us)
+     - 2.43
+     - 3.19
+     - 2.00
+   * - Peak output current, 1 us ramp (uA)
+     - 27.3
+     - 21.3
+     - 31.8
+   * - Settling after PD release (us)
+     - 1.78
+     - 2.52
+     - 1.37
+   * - Peak output current after PD release (uA)
+     - 28.2
+     - 21.4
+     - 33.3
+   * - Recovery from dips to 0.7, 0.85 and 1.0 V (us)
+     - 1.15, 0.70, 0.03
+     - 1.74, 1.53, 0.68
+     - 0.83, 0.12, 0
+   * - Restart after 10 us, 100 us and 1 ms off (us)
+     - 1.57, 1.65, 1.67
+     - 2.22, 2.33, 2.42
+     - 1.18, 1.21, 1.22
+   * - SU above VDD, ramp and release (V)
+     - 0.015, 0.039
+     - 0.026, 0.032
+     - 0.000, 0.031
+   * - SU below VSS, ramp and release (V)
+     - 0.015, 0.057
+     - 0.022, 0.047
+     - 0.015, 0.063
+
+The peak output current during start-up is 21 to 33 uA at the three corners.
+
+The start-up path current once running is a device current inside the core, so it is read only on the schematic, by ``make margins``: 0.41 nA at tt, 0.03 nA at slow, 14.6 nA at fast and 14.6 nA at worst over the crossings, against the stretch limit of 100 nA. Its row stands on the pending list.
+
+Stability
+---------
+
+``make loop`` breaks the core loop between VBN and the gates of M2 on the schematic and measures the loop gain T by double injection, a voltage and a current injection at the break. It prints the DC loop gain and the largest gain at the frequencies where the phase of T is zero, with 2 pF and with 30 pF across R, and finds by a sweep and bisection the capacitance across R at which that gain reaches +1.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - gm (uS)
-     - Sink 0 (uA)
-     - Deviation (%)
+     - DC loop gain
+     - Largest zero-phase gain, 2 pF and 30 pF
+     - C across R at +1 (pF)
    * - tt
-     - 83.2
-     - 10.08
-     - 0
+     - +0.629
+     - 0.629, at DC
+     - 68.4
    * - slow
-     - 102.6
-     - 10.64
-     - +23.3
+     - +0.618
+     - 0.618, at DC
+     - 74.6
    * - fast
-     - 70.7
-     - 9.12
-     - -15.0
+     - +0.623
+     - 0.623, at DC
+     - 69.5
 
-The slow corner is within 1.7 points of the 25% limit. Almost all of it is the resistor (-17.4%, low corner with -40 C), which the design cannot change without trim.
+With 2 pF and 30 pF the only zero-phase point besides DC is the -360 degree crossing at 30 to 40 MHz, where |T| is about 0.01. With 30 pF, |T| peaks at about 0.8 near 1 MHz at a phase of about -35 degrees. A closed-loop transient at tt with a current kick into VBN settled with 49 pF and 62 pF and oscillated with 75 pF and 99 pF, which agrees with the 68 pF of the loop run.
 
-Start-up and power-down
------------------------
+The shunt bench runs with 2 pF across R for its locked rows and with 30 pF for the own rows shunt_30p_settle and shunt_30p_ripple.
 
-At power-up VCN is low, so the leaker (three pfets of W 0.42 um and L 14 um in series, gates on VCN) pulls SU high through the PD switch, and the injector (W 0.5 um, L 2 um) pulls VBP down. Once the core conducts, the sensor (W 1 um, L 6 um, gate on VBN) pulls SU low and the injector turns off, while VCN rising nearly turns the leaker off. The injector was first W 2 um and L 0.5 um, which drove every output to 120 to 330 uA during start-up. The narrower injector keeps the peak output current at 24 to 39 uA and still moves VBP past VDD - |Vtp| within 0.65 us of power-down release at slow (ramp_1us and pd_release).
+Layout
+------
 
-Under power-down, two inverters buffer PD, nfet clamps pull VBN, VCN and VCR to VSS, a pfet clamp pulls VBP to VDD, the leaker's switch opens and SU is clamped low. The powered-down supply current at 85 C is 0.053 uA at most (supply_current, fast).
+Each cell is drawn by one Magic Tcl script under layout/ from the kit's device generators, and ``make layout`` writes its GDS under build/layout/. ``make pictures`` renders each GDS to a PNG under doc/layout/.
 
-A short supply interruption was checked against the case that VCN keeps its charge while the supply is off, so that the leaker starts almost off. The restart bench holds the supply at 0 V for 10 us, 100 us and 1 ms at each corner. At slow, VCN still holds 0.49, 0.44 and 0.37 V when the supply returns, the leaker passes about 7 nA, and the outputs settle 5.2, 4.0 and 3.7 us after the ramp. That is inside the 10 us row, so the leaker stays gated by VCN. A leaker gated at VSS with W/L 1/400 was also simulated on its own and drew 98 nA at fast and 111 nA at ff, -40 C, 1.98 V, which would miss the 100 nA stretch row.
+LAYOUT_TABLE
 
-Running, the start-up path draws 0.21 nA at tt and 11.7 nA at fast (supply_current).
+The core's nine pfets of W 111 um (M3, M4, M5, M6 and the two dummies) form a 3 by 3 square. Each half of M3 and of M4 sits diagonally opposite its twin, M5's halves lie above and below M6, and the dummies close the ends of the middle row. Below it, one row holds MD1, four halves of M2, the two halves of M1, four more halves of M2 and MD2, so M1 sits at the centre of M2. The 24 resistor segments lie side by side between their two dummies. The start-up, power-down and bias devices are placed in two plain rows beside them.
 
-Stability
+Each bank has two unit rows and a cascode row. The two halves of every output lie point-symmetrically about the bank's centre, dummies close every row, and the cascodes have a row of their own.
+
+Schematic and extracted figures
+-------------------------------
+
+EXTRACTED_TABLE
+
+Crossings
 ---------
 
-With 2 pF across the resistor, the shunt bench settles in 0.82 us at slow and the peak-to-peak ripple from 20 to 40 us after each event is below 1e-4%. A broken-loop AC run of the core has not been made yet.
+``make crossings`` runs op, supply_current, vdd_sweep, compliance, ramp_1us, pd_release, brownout and shunt once at each of the 24 crossings of process, supply, temperature and resistor corner, on the extracted cells (run ``build/crossings``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Outputs (uA)
+     - Supply change (%)
+     - Sink, source compliance (%)
+     - Settling: 1 us ramp, PD release, dips, 2 pF, 30 pF (us)
+     - Supply current (uA)
+     - SU above VDD, below VSS (V)
+   * - ss, 1.62 V, -40 C, low R
+     - 10.23 to 10.28
+     - 0.247
+     - 0.051, 0.0021
+     - 2.72, 2.76, 1.91, 2.76, 4.09
+     - 35.7
+     - 0.023, 0.060
+   * - ss, 1.62 V, -40 C, high R
+     - 6.56 to 6.65
+     - 0.369
+     - 0.077, 0.0017
+     - 2.80, 2.76, 2.04, 2.81, 4.54
+     - 22.9
+     - 0.021, 0.060
+   * - ss, 1.62 V, 85 C, low R
+     - 16.64 to 16.72
+     - 0.072
+     - 0.251, 0.0049
+     - 3.03, 3.12, 1.45, 3.11, 4.52
+     - 58.3
+     - 0.035, 0.058
+   * - ss, 1.62 V, 85 C, high R
+     - 9.95 to 9.99
+     - 0.176
+     - 0.052, 0.0045
+     - 3.06, 3.07, 1.31, 3.07, 4.92
+     - 34.8
+     - 0.034, 0.058
+   * - ss, 1.98 V, -40 C, low R
+     - 10.23 to 10.25
+     - 0.247
+     - 0.051, 0.0009
+     - 1.42, 1.51, 1.08, 1.51, 3.05
+     - 35.8
+     - 0.035, 0.076
+   * - ss, 1.98 V, -40 C, high R
+     - 6.57 to 6.63
+     - 0.369
+     - 0.076, 0.0008
+     - 1.47, 1.51, 1.13, 1.51, 3.56
+     - 23.0
+     - 0.030, 0.076
+   * - ss, 1.98 V, 85 C, low R
+     - 16.63 to 16.73
+     - 0.072
+     - 0.254, 0.0014
+     - 1.77, 1.91, 1.39, 1.91, 3.50
+     - 58.5
+     - 0.034, 0.072
+   * - ss, 1.98 V, 85 C, high R
+     - 9.95 to 9.97
+     - 0.176
+     - 0.052, 0.0013
+     - 1.80, 1.90, 1.17, 1.90, 3.98
+     - 34.8
+     - 0.030, 0.072
+   * - ff, 1.62 V, -40 C, low R
+     - 9.73 to 10.00
+     - 0.240
+     - 0.060, 0.0020
+     - 2.16, 2.17, 1.62, 2.17, 3.54
+     - 34.0
+     - 0.000, 0.058
+   * - ff, 1.62 V, -40 C, high R
+     - 6.29 to 6.52
+     - 0.353
+     - 0.090, 0.0017
+     - 2.25, 2.18, 1.70, 2.25, 4.04
+     - 22.0
+     - 0.000, 0.057
+   * - ff, 1.62 V, 85 C, low R
+     - 15.68 to 15.86
+     - 0.071
+     - 0.162, 0.0065
+     - 2.30, 2.37, 1.50, 2.37, 3.85
+     - 54.8
+     - 0.025, 0.056
+   * - ff, 1.62 V, 85 C, high R
+     - 9.45 to 9.65
+     - 0.166
+     - 0.055, 0.0067
+     - 2.34, 2.34, 1.48, 2.35, 4.27
+     - 33.0
+     - 0.023, 0.056
+   * - ff, 1.98 V, -40 C, low R
+     - 9.73 to 9.97
+     - 0.240
+     - 0.060, 0.0009
+     - 1.12, 1.21, 0.89, 1.21, 2.81
+     - 34.0
+     - 0.008, 0.073
+   * - ff, 1.98 V, -40 C, high R
+     - 6.29 to 6.50
+     - 0.353
+     - 0.090, 0.0008
+     - 1.16, 1.21, 0.92, 1.21, 3.35
+     - 22.0
+     - 0.004, 0.073
+   * - ff, 1.98 V, 85 C, low R
+     - 15.68 to 15.85
+     - 0.071
+     - 0.163, 0.0015
+     - 1.36, 1.50, 1.41, 1.50, 3.15
+     - 54.9
+     - 0.017, 0.072
+   * - ff, 1.98 V, 85 C, high R
+     - 9.46 to 9.63
+     - 0.166
+     - 0.055, 0.0013
+     - 1.39, 1.49, 1.22, 1.49, 3.67
+     - 33.1
+     - 0.014, 0.072
+   * - sf, 1.62 V, -40 C
+     - 7.74 to 7.79
+     - 0.285
+     - 0.072, 0.0020
+     - 2.70, 2.64, 2.03, 2.70, 4.23
+     - 27.2
+     - 0.000, 0.056
+   * - sf, 1.62 V, 85 C
+     - 11.98 to 12.09
+     - 0.109
+     - 0.067, 0.0031
+     - 2.82, 2.82, 1.94, 2.82, 4.48
+     - 42.2
+     - 0.000, 0.056
+   * - sf, 1.98 V, -40 C
+     - 7.72 to 7.79
+     - 0.285
+     - 0.071, 0.0008
+     - 1.37, 1.41, 1.08, 1.41, 3.23
+     - 27.2
+     - 0.000, 0.074
+   * - sf, 1.98 V, 85 C
+     - 11.97 to 12.10
+     - 0.109
+     - 0.067, 0.0013
+     - 1.64, 1.72, 1.13, 1.73, 3.60
+     - 42.3
+     - 0.000, 0.070
+   * - fs, 1.62 V, -40 C
+     - 7.85 to 8.24
+     - 0.332
+     - 0.067, 0.0017
+     - 2.27, 2.29, 1.63, 2.29, 3.88
+     - 27.4
+     - 0.047, 0.060
+   * - fs, 1.62 V, 85 C
+     - 12.21 to 12.53
+     - 0.139
+     - 0.070, 0.0106
+     - 2.48, 2.55, 0.76, 2.55, 4.25
+     - 42.7
+     - 0.066, 0.058
+   * - fs, 1.98 V, -40 C
+     - 7.86 to 8.22
+     - 0.332
+     - 0.067, 0.0009
+     - 1.21, 1.30, 0.93, 1.30, 3.15
+     - 27.5
+     - 0.052, 0.075
+   * - fs, 1.98 V, 85 C
+     - 12.21 to 12.52
+     - 0.139
+     - 0.070, 0.0017
+     - 1.48, 1.62, 0.93, 1.62, 3.52
+     - 42.7
+     - 0.056, 0.074
+
+Every row that the sign-off runs at the crossings holds there. The ripple is 9.2e-5% at most, with 2 pF and with 30 pF across R, and the powered-down supply current 0.053 uA at most. The output current moves from 6.3 uA (ss, 1.62 V, -40 C, high R) to 16.7 uA (ss, 1.98 V, 85 C, low R), which is the constant-gm behaviour, since the output current row holds at typical only. The hot crossings with low R, where M5C is out of saturation, give the largest sink compliance figure (0.25% at ss, 1.62 V and 1.98 V, 85 C, low R) and a supply change of 0.07%, against 2% for both. The start-up path current cannot be read on the extracted core, so that row gives no value here, as at the corners.

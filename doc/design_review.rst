@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who had no part in it and who worked from the requirements and the plan alone. A second review of the same plan added the last four cases. Every case below was worked by hand against the plan, and the table gives the fix taken into the design and the test or run that covers it. Severity is the reviewers' own.
+The plan was reviewed before any design work by reviewers who had no part in it and who worked from the requirements and the plan alone. A second review of the same plan added the last four cases. The reviewers reasoned each case from the plan and the kit's figures rather than simulating it, and the table gives the fix taken into the design and the test or run that covers it. Severity is the reviewers' own.
 
 .. list-table::
    :header-rows: 1
@@ -53,9 +53,85 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - none yet
    * - After a short supply interruption VCN still holds about 0.44 V, so a leaker gated by VCN starts almost off and SU needs about 20 us to rise.
      - serious
-     - See the start-up section of the design notes.
-     - restart, with the supply off for 10 us, 100 us and 1 ms at slow
+     - A bleed of about 650 kOhm from VCN to VSS lets VCN fall while the supply is off, so the leaker is on when the supply returns. The restart bench gives 2.4 us or less at the three corners with this fix (schematic run of the three corners, ``build/schematic``).
+     - restart, with the supply off for 10 us, 100 us and 1 ms at every corner
    * - A bank with one device per output cannot be common-centroid, so a linear gradient appears as a difference between the end columns.
      - serious
      - Every unit, in the core and in the banks, is two parallel half-width devices, so that the two halves of each output can be placed point-symmetrically about the bank's centre.
      - the schematics; the bank layouts when drawn
+
+Review of the first cut
+-----------------------
+
+The first cut was simulated on its schematic beyond its own benches: 30 crossings of process, supply, temperature and resistor corner, 200 mismatch samples at three corners, a broken-loop AC run of the core, forced sweeps of the loop with the start-up disabled, and stress decks with PD toggled, PD glitches, supply dips, a 10 ms ramp and 10 to 200 pF across R. Every locked row held at every crossing. The findings and what was done about each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - No.
+     - Finding
+     - Fix, or reason for none
+     - Test or run
+   * - 9
+     - The gm row is missed at slow once mismatch is counted: 18.9 to 27.1% over 40 samples, sigma 1.8%, 6 samples above 25%. M3 and M4 gave 1.6% of that sigma.
+     - The core pfet mirror (M3, M4 and their copies M5, M6) was made two halves of W 111 um and L 5 um each, 4.4 times the area of a source unit, with two pfet dummies. The resistor became 24 short segments, which cuts its corner spread. At slow the 40 samples now give 18.2 to 22.6%, sigma 1.08%.
+     - own row gm_track_mismatch, every one of 40 samples at slow and fast
+   * - 10
+     - After a 5 us dip to 0.85 V the start-up stays almost off, because VBN keeps its charge and the sensor on VBN holds the injector off. The outputs took 10.1 us at slow.
+     - A bleed of about 650 kOhm lets VCN fall while the supply is low, and a cascode gated by VCN in series with the sensor opens the sensor whenever VCN has fallen. The dips to 0.7, 0.85 and 1.0 V settle in 1.75 us or less at the three corners (schematic run ``build/schematic``).
+     - own row brownout_settle at every corner; restart kept
+   * - 11
+     - SU is driven 0.8 V above VDD and 0.42 V below VSS on every start-up, because the leaker's channel charge lands on a node of a few femtofarads.
+     - SU has an nfet capacitor of 25 um² to VSS (MCK). The three corners give 0.039 V above VDD and 0.063 V below VSS at most (schematic run ``build/schematic``).
+     - own rows su_high and su_low on ramp_1us and pd_release at every corner
+   * - 12
+     - The pfet cascodes of the bias branches leave saturation at 85 C with low R (M5C down to -233 mV).
+     - Listed, with smaller cascodes that reduce the loss. The feeding pfets M5 and M6 stay in saturation, so VCN and VCR are still set by copies of the core current, and the outputs at those crossings are in the crossings table of the design notes.
+     - make margins; make crossings
+   * - 13
+     - The loop gain reaches +1 at zero phase with 35 to 45 pF across R.
+     - None needed for the row. After the resize the loop reaches +1 only at 68 to 75 pF across R.
+     - make loop; own rows shunt_30p_settle and shunt_30p_ripple at every corner
+   * - 14
+     - The start-up overshoot is 2.2 to 4.3 times the final current.
+     - Reported. The peak output current is printed by ramp_1us and pd_release and is given in the design notes.
+     - ramp_1us, pd_release
+   * - 15
+     - The op and supply_current benches read device parameters inside the core, which fail once the core is drawn.
+     - The row benches read only port currents and node voltages. The saturation margins and the start-up path current moved to the schematic-only target make margins, and the start-up path row stands on the pending list.
+     - every row on the extracted cells; make margins
+
+Review of the changed start-up
+------------------------------
+
+The start-up with the sensor cascode and the VCN bleed was given to one reviewer together with the specification and nothing else. The reviewer simulated the schematic with 23 decks of its own at tt, slow, fast and the 24 crossings: dips of 5 us to 0.5 to 1.3 V, dips of 1 us to 100 us, supply edges of 100 ns, 1 us, 10 us and 1 ms, PD asserted and released before, during and after a dip and during a ramp, PD pulses of 20 ns to 2 us, supply steps between 1.62 and 1.98 V, and partial states forced with initial conditions (VBN or VCN or both charged with VBP at VDD, the core half on). Every case restarted and settled. The findings were all excursions of SU beyond the 0.3 V of the own rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - No.
+     - Finding
+     - Fix
+     - Test or run
+   * - R1
+     - On PD release SU rises 0.31 V above VDD at fs, 1.98 V, 85 C (0.29 V at fast). The kick capacitor from SU to VDD was a pfet in depletion with SU near VDD, only about 52 fF, so the step of VCN when the core catches coupled through the leaker's last device into SU.
+     - MCK was made an nfet capacitor of 25 um² from SU to VSS, which is in inversion, and so at its full value, whenever SU is high.
+     - own rows su_high_release and su_high_ramp at every corner; the reviewer's decks again at all 27 corners
+   * - R2
+     - When the supply falls to 0 V in 1 us, SU goes 0.36 V below VSS at slow and stays near 0.3 V for the whole time off, because the capacitor to VDD pulls SU down with the supply and nothing holds SU to VSS then.
+     - The same change. With its capacitor to VSS, SU no longer follows the supply down.
+     - the reviewer's decks again at all 27 corners; own rows su_low_release and su_low_ramp
+   * - R3
+     - A 5 us dip to 0.5 V with 10 us edges takes SU 0.44 V below VSS at fs, 1.98 V, -40 C, and beyond 0.3 V at 15 of the 27 corners.
+     - The same change.
+     - the reviewer's decks again at all 27 corners
+   * - R4
+     - A dip to 0.5 V with 100 ns edges takes SU 0.28 V below VSS at ss, 1.98 V, 85 C, high R.
+     - The same change.
+     - the reviewer's decks again at all 27 corners
+
+The reviewer's 22 decks that measure SU and settling were then run again at all 27 corners on the changed schematic (``signoff sim`` with the reviewer's configuration, ``--schematic --samples 0``). SU stays within 0.12 V above VDD and 0.08 V below VSS in every case, the longest settle is 3.9 us (PD released inside a dip at sf, 1.62 V, 85 C), and every output returns to its running current. The start-up path current once running is 14.6 nA at worst (ff, 1.98 V, 85 C, high R), and the injector leaks 4 pA into VBP. The decks are the reviewer's and were not taken into the project. The su rows of ramp_1us and pd_release and the brownout bench cover the same ground in the sign-off.
+
+The reviewer also noted a partial state reached by a real sequence: after a supply fall VBN stays charged above VDD, which forward-biases M3C's drain junction into its well. The generator restarted from it in every case.

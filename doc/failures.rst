@@ -37,3 +37,28 @@ Start-up overshoot
 ------------------
 
 The first injector (W 2 um, L 0.5 um) pulled VBP down to about 0.37 V before the sensor turned it off, so every output peaked at 120 to 330 uA during start-up and the supply saw a spike of several milliamperes. The injector was made W 0.5 um and L 2 um. The peak output current is now 24 to 39 uA, and VBP still passes VDD - |Vtp| within 0.65 us of power-down release at slow.
+
+Kick capacitor alone after a supply dip
+---------------------------------------
+
+A pfet capacitor from SU to VDD (MCK) was first added on its own, so that a fast supply return would lift SU and turn the injector on. It did not shorten the recovery from a dip to 0.85 V at slow. VBN keeps its charge on the bank gates while the supply is low, so the sensor stays on and pulls SU back down within a few hundred nanoseconds of the kick. The capacitor was kept because it holds SU near VDD during a fast ramp, and the sensor was given the cascode described next.
+
+Bleed on VCN with the sensor on VBN
+-----------------------------------
+
+A bleed of about 650 kOhm from VCN to VSS (RB1 to RB8) lets VCN fall while the supply is low, so that the leaker is fully on when the supply returns. On its own it left the recovery at 8.9 us in a scratch run at slow, because VBN still held its charge and the sensor on VBN kept SU low. An nfet (MSNC, gate on VCN) was put in series with the sensor. With VCN bled down the sensor is open whatever VBN holds, and the injector acts until the core carries current again.
+
+Start-up schematic rejected by xschem
+-------------------------------------
+
+Two net labels with the same name at the same point made xschem exit with status 10 and write no netlist. One of the two labels was removed.
+
+Pfet cascodes hot with low resistance
+-------------------------------------
+
+The bias branches' pfet cascodes are gated at VSS like the output cascodes. At 85 C with the low resistor corner the core current rises to about 16 uA, VCN and VCR rise and |Vtp| falls, so M5C and M6C leave saturation. Smaller cascodes (M5C W 12.5 um, M6C W 6 um) raise their Vsg and reduce the loss but do not remove it at every crossing, and lowering VCN further would take M1's margin at ff, -40 C and high resistance below 50 mV. The case is listed in the design notes with its effect on the outputs.
+
+Start-up capacitor to VDD
+-------------------------
+
+MCK was first a pfet from SU to VDD. With SU near VDD that pfet is in depletion and gives only about 52 fF, so when the core caught after PD release, the step of VCN coupled through the leaker's last device and lifted SU 0.31 V above VDD at fs, 1.98 V, 85 C. With SU low it gave its full 189 fF and pulled SU 0.36 to 0.44 V below VSS whenever the supply fell in 1 to 10 us. MCK was made an nfet capacitor from SU to VSS, which has its full value whenever SU is high and does not follow the supply. The start-up review describes the cases and the runs.

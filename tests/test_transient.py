@@ -510,6 +510,90 @@ class Compliance(unittest.TestCase):
         self.assertAlmostEqual(found["sink_flat"], 0, places=9)
 
 
+# brown-out: running 5 to 10 us, supply back at 22 us and at 44 us
+DIPS = [("deep", 22 * U, (28 * U, 33 * U)), ("shallow", 44 * U, (50 * U, 55 * U))]
+
+
+def dip_shape(first=1.0, second=1.0, level=10 * U, low=3 * U, deep=23 * U, shallow=44.4 * U):
+    return [(0, 0), (1 * U, 0), (2 * U, level), (12 * U, level), (12.5 * U, low), (22 * U, low),
+            (deep, first * level), (33 * U, first * level), (33.5 * U, level), (34 * U, level), (34.5 * U, low),
+            (44 * U, low), (shallow, second * level)]
+
+
+def brownout_run(shapes=None):
+    times = grid(55 * U)
+    shapes = shapes or {}
+    return waves(times, {f"i(v{name})": pwl(times, shapes.get(name, dip_shape())) for name in OUTPUTS})
+
+
+class Brownout(unittest.TestCase):
+    def test_known_settle(self):
+        figures = named(transient.brownout(brownout_run(), (5 * U, 10 * U), DIPS))
+        # deep: 3 to 10 uA over 22 to 23 us crosses 9 uA at 22.857 us; shallow: 44 to 44.4 us crosses at 44.343 us
+        self.assertAlmostEqual(figures["settle_deep"], 6 / 7, places=6)
+        self.assertAlmostEqual(figures["settle_shallow"], 0.4 * 6 / 7, places=6)
+        self.assertAlmostEqual(figures["settle"], 6 / 7, places=6)
+
+    def test_worst_in_both_orders(self):
+        slow = dip_shape(shallow=47 * U)
+        first = named(transient.brownout(brownout_run({"snk0": slow}), (5 * U, 10 * U), DIPS))
+        second = named(transient.brownout(brownout_run({"src7": slow}), (5 * U, 10 * U), DIPS))
+        # 44 to 47 us crosses 9 uA at 46.571 us
+        for figures in (first, second):
+            self.assertAlmostEqual(figures["settle"], 18 / 7, places=6)
+            self.assertAlmostEqual(figures["settle_deep"], 6 / 7, places=6)
+        late = named(transient.brownout(brownout_run({"snk3": dip_shape(deep=26 * U)}), (5 * U, 10 * U), DIPS))
+        self.assertAlmostEqual(late["settle"], 24 / 7, places=6)
+
+    def test_never_back_fails(self):
+        stuck = dip_shape()[:-1] + [(44.4 * U, 3 * U)]
+        figures = named(transient.brownout(brownout_run({"src2": stuck}), (5 * U, 10 * U), DIPS))
+        self.assertEqual(figures["settle"], 1000)
+
+    def test_dead_generator(self):
+        figures = named(transient.brownout(brownout_run({name: [(0, 2e-11)] for name in OUTPUTS}), (5 * U, 10 * U), DIPS))
+        self.assertEqual(figures["settle"], 1000)
+
+    def test_dip_that_never_falls(self):
+        figures = named(transient.brownout(brownout_run({name: [(0, 0), (1 * U, 0), (2 * U, 10 * U)] for name in OUTPUTS}),
+                                           (5 * U, 10 * U), DIPS))
+        self.assertEqual(figures["settle"], 0)
+
+
+class Excursion(unittest.TestCase):
+    def run_with(self, su):
+        times = grid(10 * U)
+        return waves(times, {transient.SU: pwl(times, su), "v(vdd)": pwl(times, [(0, 0), (1 * U, 1.8)])})
+
+    def test_above_the_supply(self):
+        # su rises to 2.3 V at 2 us against a supply of 1.8 V
+        figures = named(transient.excursion(self.run_with([(0, 0), (2 * U, 2.3), (4 * U, 0.4)])))
+        self.assertAlmostEqual(figures["su_high"], 0.5, places=9)
+        self.assertEqual(figures["su_low"], 0)
+
+    def test_during_the_ramp(self):
+        # at 0.5 us the supply is 0.9 V and su is 1.2 V
+        figures = named(transient.excursion(self.run_with([(0, 0), (0.5 * U, 1.2), (1 * U, 0.5)])))
+        self.assertAlmostEqual(figures["su_high"], 0.3, places=9)
+
+    def test_below_ground(self):
+        figures = named(transient.excursion(self.run_with([(0, 0), (3 * U, 0.4), (3.5 * U, -0.25), (4 * U, 0.2)])))
+        self.assertAlmostEqual(figures["su_low"], 0.25, places=9)
+        self.assertEqual(figures["su_high"], 0)
+
+    def test_both_in_either_order(self):
+        early = named(transient.excursion(self.run_with([(0, 0), (2 * U, 2.0), (3 * U, 0.5), (5 * U, -0.1), (6 * U, 0)])))
+        late = named(transient.excursion(self.run_with([(0, 0), (2 * U, -0.1), (3 * U, 0.5), (5 * U, 2.0), (6 * U, 0)])))
+        for figures in (early, late):
+            self.assertAlmostEqual(figures["su_high"], 0.2, places=9)
+            self.assertAlmostEqual(figures["su_low"], 0.1, places=9)
+
+    def test_missing_node(self):
+        times = grid(10 * U)
+        with self.assertRaises(transient.WaveError):
+            transient.excursion(waves(times, {"v(vdd)": [1.8] * len(times)}))
+
+
 class Command(unittest.TestCase):
     POST = ["ramp", "--event", "1u", "--early", "30u:34u", "--final", "36u:40u"]
 
@@ -545,6 +629,14 @@ class Command(unittest.TestCase):
         self.assertIn("i(vsrc7)", done.stderr)
         self.assertNotIn("settle", done.stdout)
 
+    def test_missing_start_up_node(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(Path(folder, "waves.txt"), ramp_run())
+            done = self.run_script([*self.POST, "--startup"], folder)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("xcore.su", done.stderr)
+        self.assertEqual(done.stdout, "")
+
     def test_run_too_short(self):
         with tempfile.TemporaryDirectory() as folder:
             write(Path(folder, "waves.txt"), ramp_run(stop=38 * U))
@@ -578,6 +670,8 @@ class Command(unittest.TestCase):
                               ["ramp", "--event", "soon", "--early", "30u:34u", "--final", "36u:40u"],
                               ["ramp", "--event", "1u", "--final", "36u:40u"],
                               ["restart", "--running", "5u:10u", "--drop", "a-b", "20u:21u", "22u", "28u:33u"],
+                              ["brownout", "--running", "5u:10u", "--dip", "deep", "22u"],
+                              ["brownout", "--running", "5u:10u", "--dip", "a-b", "22u", "28u:33u"],
                               ["settle"]):
                 with self.subTest(arguments=arguments):
                     done = self.run_script(arguments, folder)
@@ -608,7 +702,7 @@ def times_of(options):
 class Decks(unittest.TestCase):
     def test_every_moved_bench_has_a_post(self):
         names = {name for name, _, _ in deck_posts()}
-        self.assertEqual(names, {"op", "vdd_sweep", "compliance", "ramp_1us", "ramp_1ms", "pd_release", "shunt", "restart"})
+        self.assertEqual(names, {"op", "vdd_sweep", "compliance", "ramp_1us", "ramp_1ms", "pd_release", "shunt", "restart", "brownout"})
 
     def test_decks_write_what_the_post_reads(self):
         for name, deck, post in deck_posts():

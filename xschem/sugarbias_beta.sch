@@ -11,7 +11,7 @@ C {iopin.sym} -600 -340 0 0 {name=p4 lab=VBP}
 C {iopin.sym} -600 -320 0 0 {name=p5 lab=VCN}
 C {iopin.sym} -600 -300 0 0 {name=p6 lab=VCR}
 C {iopin.sym} -600 -280 0 0 {name=p7 lab=VR}
-C {sky130_fd_pr/pfet_01v8.sym} -200 -300 0 0 {name=M3_1 W=50 L=2.5 nf=5 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -200 -300 0 0 {name=M3_1 W=111 L=5 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -19,7 +19,7 @@ C {lab_pin.sym} -180 -330 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -180 -270 0 1 {name=l2 lab=P3}
 C {lab_pin.sym} -220 -300 0 0 {name=l3 lab=VBP}
 C {lab_pin.sym} -180 -300 0 1 {name=l4 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} -100 -300 0 0 {name=M3_2 W=50 L=2.5 nf=5 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -100 -300 0 0 {name=M3_2 W=111 L=5 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -27,7 +27,7 @@ C {lab_pin.sym} -80 -330 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} -80 -270 0 1 {name=l6 lab=P3}
 C {lab_pin.sym} -120 -300 0 0 {name=l7 lab=VBP}
 C {lab_pin.sym} -80 -300 0 1 {name=l8 lab=VDD}
-T {M3, M4: two halves each, W/L near 20 for 0.09 V overdrive, 125 um2 a half for matching} -240 -380 0 0 0.2 0.2 {}
+T {M3, M4: two halves each, 555 um2 a half, since their mismatch moves the core current threefold} -240 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -100 -180 0 0 {name=M3C W=50 L=2.5 nf=5 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -37,7 +37,7 @@ C {lab_pin.sym} -80 -150 0 1 {name=l10 lab=VBN}
 C {lab_pin.sym} -120 -180 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} -80 -180 0 1 {name=l12 lab=VDD}
 T {pfet cascodes gated at VSS: every pfet unit gets the same Vsd} -60 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=M4_1 W=50 L=2.5 nf=5 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 200 -300 0 0 {name=M4_1 W=111 L=5 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -45,7 +45,7 @@ C {lab_pin.sym} 220 -330 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 220 -270 0 1 {name=l14 lab=P4}
 C {lab_pin.sym} 180 -300 0 0 {name=l15 lab=VBP}
 C {lab_pin.sym} 220 -300 0 1 {name=l16 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=M4_2 W=50 L=2.5 nf=5 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=M4_2 W=111 L=5 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -178,3 +178,20 @@ C {lab_pin.sym} -280 130 0 1 {name=l78 lab=VSS}
 C {lab_pin.sym} -320 100 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} -280 100 0 1 {name=l80 lab=VSS}
 T {row-end dummies} -400 170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 -300 0 0 {name=MDP1 W=111 L=5 nf=10 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -380 -330 0 1 {name=l81 lab=VDD}
+C {lab_pin.sym} -380 -270 0 1 {name=l82 lab=VDD}
+C {lab_pin.sym} -420 -300 0 0 {name=l83 lab=VDD}
+C {lab_pin.sym} -380 -300 0 1 {name=l84 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=MDP2 W=111 L=5 nf=10 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 -330 0 1 {name=l85 lab=VDD}
+C {lab_pin.sym} 520 -270 0 1 {name=l86 lab=VDD}
+C {lab_pin.sym} 480 -300 0 0 {name=l87 lab=VDD}
+C {lab_pin.sym} 520 -300 0 1 {name=l88 lab=VDD}
+T {pfet group end dummies} -440 -380 0 0 0.2 0.2 {}

@@ -10,6 +10,7 @@ C {iopin.sym} -400 -360 0 0 {name=p3 lab=PDI}
 C {iopin.sym} -400 -340 0 0 {name=p4 lab=VBN}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=VBP}
 C {iopin.sym} -400 -300 0 0 {name=p6 lab=VCN}
+C {iopin.sym} -400 -280 0 0 {name=p7 lab=SU}
 C {sky130_fd_pr/pfet_01v8.sym} -100 -400 0 0 {name=MSW W=1 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -48,11 +49,11 @@ C {sky130_fd_pr/nfet_01v8.sym} -100 40 0 0 {name=MSN W=1 L=6 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -80 10 0 1 {name=l17 lab=SU}
+C {lab_pin.sym} -80 10 0 1 {name=l17 lab=SC}
 C {lab_pin.sym} -80 70 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} -120 40 0 0 {name=l19 lab=VBN}
 C {lab_pin.sym} -80 40 0 1 {name=l20 lab=VSS}
-T {MSN: small copy of M1, about 1 uA once running, clears SU} -60 20 0 0 0.2 0.2 {}
+T {MSN: small copy of M1, about 1 uA once running, clears SU through MSNC} -60 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 40 0 0 {name=MINJ W=0.5 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -71,3 +72,20 @@ C {lab_pin.sym} -80 190 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} -120 160 0 0 {name=l27 lab=PDI}
 C {lab_pin.sym} -80 160 0 1 {name=l28 lab=VSS}
 T {MCL: holds SU low under power-down} -60 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 160 0 0 {name=MCK W=5 L=5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 130 0 1 {name=l29 lab=VSS}
+C {lab_pin.sym} 220 190 0 1 {name=l30 lab=VSS}
+C {lab_pin.sym} 180 160 0 0 {name=l31 lab=SU}
+C {lab_pin.sym} 220 160 0 1 {name=l32 lab=VSS}
+T {MCK: about 200 fF from SU to VSS once SU is above threshold, takes up the leaker's channel charge} 240 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -100 -40 0 0 {name=MSNC W=1 L=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -80 -10 0 1 {name=l34 lab=SC}
+C {lab_pin.sym} -120 -40 0 0 {name=l35 lab=VCN}
+C {lab_pin.sym} -80 -40 0 1 {name=l36 lab=VSS}
+T {MSNC: cascode on VCN, so a VBN that keeps its charge while VCN has bled away cannot hold SU low} -60 -60 0 0 0.2 0.2 {}

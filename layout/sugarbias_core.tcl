@@ -1,0 +1,522 @@
+drc off
+
+proc um {value} {
+    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# via1 widens metal1 only along the strip or bar under it, because the strips of
+# the shortest devices are only 0.44 um apart
+proc via1 {x y {along v}} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    rect m2 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    if {$along eq "v"} {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
+    } else {
+        rect m1 [expr {$x - 0.18}] [expr {$y - 0.13}] [expr {$x + 0.18}] [expr {$y + 0.13}]
+    }
+}
+
+proc via2 {x y} {
+    box values [um [expr {$x - 0.14}]] [um [expr {$y - 0.14}]] \
+        [um [expr {$x + 0.14}]] [um [expr {$y + 0.14}]]
+    sky130::via2_draw
+}
+
+proc via3 {x y} {
+    box values [um [expr {$x - 0.16}]] [um [expr {$y - 0.16}]] \
+        [um [expr {$x + 0.16}]] [um [expr {$y + 0.16}]]
+    sky130::via3_draw
+}
+
+# a metal3 pad under a lone via3 is sized for the area rule
+proc stack {x y top {along v}} {
+    via1 $x $y $along
+    via2 $x $y
+    if {$top == 4} {
+        rect m3 [expr {$x - 0.3}] [expr {$y - 0.21}] [expr {$x + 0.3}] [expr {$y + 0.21}]
+        via3 $x $y
+    }
+}
+
+proc wire2 {x y1 y2} {
+    rect m2 [expr {$x - 0.13}] [expr {min($y1, $y2) - 0.13}] \
+        [expr {$x + 0.13}] [expr {max($y1, $y2) + 0.13}]
+}
+
+proc wire3 {y x1 x2 {height 0.4}} {
+    rect m3 [expr {min($x1, $x2)}] [expr {$y - $height / 2}] \
+        [expr {max($x1, $x2)}] [expr {$y + $height / 2}]
+}
+
+proc wire4 {x y1 y2} {
+    rect m4 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] \
+        [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
+}
+
+proc bar {y x1 x2} {
+    rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
+}
+
+# metal2 from a terminal to the channel track of its net
+proc riser {net x y {along v}} {
+    global track landings
+    via1 $x $y $along
+    wire2 $x $y $track($net)
+    via2 $x $track($net)
+    lappend landings($net) $x
+}
+
+# metal4 from a terminal above the channel down to its track, so that it never
+# meets the metal2 risers coming up from below
+proc drop {net x y {along v}} {
+    global track landings
+    stack $x $y 4 $along
+    rect m4 [expr {$x - 0.15}] [expr {$track($net) - 0.165}] [expr {$x + 0.15}] [expr {$y + 0.165}]
+    via3 $x $track($net)
+    lappend landings($net) $x
+}
+
+# metal2 from a terminal to a metal1 rail
+proc tie {x y rail {along v}} {
+    via1 $x $y $along
+    wire2 $x $y $rail
+    via1 $x $rail h
+}
+
+proc device {type w l nf args} {
+    global devices
+    set key [list $type $w $l $nf {*}$args]
+    if {![info exists devices($key)]} {
+        set devices($key) [magic::gencell_makecell sky130::sky130_fd_pr__${type}_01v8 \
+            w $w l $l nf $nf guard 1 {*}$args]
+    }
+    return $devices($key)
+}
+
+proc place {cell name x y {orientation 0}} {
+    box values 0 0 0 0
+    getcell $cell $orientation child 0 0 parent [um $x] [um $y]
+    identify $name
+}
+
+# offsets within a generated transistor with its guard ring
+proc strip {x l nf k} {
+    return [expr {$x + ($k - $nf / 2.0) * ($l + 0.29)}]
+}
+
+proc gate_offset {type w} {
+    return [expr {$w / 2.0 + ($type eq "pfet" ? 0.32 : 0.275)}]
+}
+
+proc ring_offset {type w} {
+    return [expr {$w / 2.0 + ($type eq "pfet" ? 0.83 : 0.785)}]
+}
+
+proc pin {name index layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make $index
+}
+
+load sugarbias_core
+
+# floorplan, in um
+# The nfets and the resistor fill the bottom band up to the vss rail, and the pfet
+# cascodes hang from the mirror block above. The channel has one metal3 track for
+# each net of the small devices and runs over the lower ends of the cascodes and
+# the bleed resistor, which use no metal3 there.
+set width 163.71
+set vss_rail 12.755
+set vdd_rail 20.365
+set mirror_bottom 28.1
+set cascode_source [expr {$mirror_bottom - 2.5}]
+set cascode_drain [expr {$mirror_bottom - 5.0}]
+set vbn_x 99.045
+set vcn_x 97.5
+set vcr_x 104.5
+set unit_gate_x 86.0
+set channel {VBN VCN VCR VBP PDI SU PDB PD LS}
+foreach net $channel {
+    set track($net) [expr {13.5 + 0.75 * [lsearch $channel $net]}]
+}
+
+# mirror block
+# Nine pfets W111 L5 nf10 in a common-centroid square: each half of M3 and of M4
+# diagonal to its twin, M5 above and below M6, the dummies at the ends of the
+# middle row. Every row has a supply track and one track for each drain in it.
+set mirror_rows {
+    {M4_2 P4 M5_2 P5 M3_2 P3}
+    {MDP1 VDD M6 P6 MDP2 VDD}
+    {M3_1 P3 M5_1 P5 M4_1 P4}
+}
+set mirror_tracks {
+    {VDD 3.6 P4 1.2 P5 -1.2 P3 -3.6}
+    {VDD 3.6 P6 -1.2}
+    {VDD 3.6 P3 1.2 P5 -1.2 P4 -3.6}
+}
+set mirror_guards {{viagb 100} {} {viagt 100}}
+set pitch_x 54.57
+set pitch_y 13.29
+for {set row 0} {$row < 3} {incr row} {
+    set y [expr {$mirror_bottom + $pitch_y / 2 + $row * $pitch_y}]
+    set y_row($row) $y
+    set cell [device pfet 11.1 5 10 {*}[lindex $mirror_guards $row]]
+    foreach {net offset} [lindex $mirror_tracks $row] {
+        set row_track($row,$net) [expr {$y + $offset}]
+        wire3 $row_track($row,$net) 0.6 [expr {$width - 0.6}] [expr {$net eq "VDD" ? 1.0 : 0.5}]
+    }
+    set column 0
+    foreach {name drain} [lindex $mirror_rows $row] {
+        set x [expr {$pitch_x / 2 + $column * $pitch_x}]
+        place $cell $name $x $y
+        for {set k 0} {$k <= 10} {incr k} {
+            stack [strip $x 5 10 $k] $row_track($row,[expr {$k % 2 ? $drain : "VDD"}]) 3
+        }
+
+        # a dummy ties its gates to its first strip
+        if {$drain eq "VDD"} {
+            foreach sign {1 -1} {
+                bar [expr {$y + $sign * 5.87}] [expr {$x - 26.285}] [expr {$x + 26.285}]
+                rect m1 [expr {$x - 26.565}] [expr {$y + $sign * 5.4}] \
+                    [expr {$x - 26.2}] [expr {$y + $sign * 5.985}]
+            }
+        }
+        incr column
+    }
+}
+
+# vbp gates, full width in the outer rows and over M6 alone in the middle
+set vbp_x 116.0
+set m6_x 100.5
+foreach row {0 2} {
+    foreach sign {1 -1} {
+        bar [expr {$y_row($row) + $sign * 5.87}] 0.995 [expr {$width - 0.995}]
+        stack $vbp_x [expr {$y_row($row) + $sign * 5.87}] 4 h
+    }
+}
+foreach sign {1 -1} {
+    bar [expr {$y_row(1) + $sign * 5.87}] [expr {1.5 * $pitch_x - 26.285}] \
+        [expr {1.5 * $pitch_x + 26.285}]
+    stack $m6_x [expr {$y_row(1) + $sign * 5.87}] 4 h
+}
+stack $m6_x [expr {$y_row(0) + 5.87}] 4 h
+wire4 $m6_x [expr {$y_row(0) + 5.87}] [expr {$y_row(1) + 5.87}]
+
+# vdd rails on the outer guard rings
+set top_rail [expr {$y_row(2) + 6.38}]
+set bottom_rail [expr {$mirror_bottom + 0.265}]
+set top [expr {$top_rail + 0.265}]
+rect m1 0.35 [expr {$top_rail - 0.115}] [expr {$width - 0.35}] [expr {$top_rail + 0.115}]
+rect m1 0.35 [expr {$mirror_bottom - 0.38}] [expr {$width - 0.35}] [expr {$mirror_bottom + 0.38}]
+foreach x {0.9 54.57 109.14 162.8} {
+    stack $x $top_rail 4 h
+    stack $x $bottom_rail 4 h
+    foreach row {0 1 2} {
+        via3 $x $row_track($row,VDD)
+    }
+    wire4 $x $bottom_rail $top_rail
+}
+
+# drains down to the cascode sources
+foreach {net x} {P3 105.0 P4 121.0 P5 87.435 P6 91.895} {
+    foreach row {0 1 2} {
+        if {[info exists row_track($row,$net)]} {
+            via3 $x $row_track($row,$net)
+            set high $row_track($row,$net)
+        }
+    }
+    wire4 $x $cascode_source $high
+    via3 $x $cascode_source
+}
+
+# pfet cascodes, gates down to the vss rail
+set cascodes {
+    M5C 88.83 12.5 1
+    M6C 93.29 6 1
+    M3C 103.33 10 5
+    M4C 118.95 10 5
+}
+foreach {name x w nf} $cascodes {
+    set y [expr {$mirror_bottom - 0.265 - [ring_offset pfet $w]}]
+    place [device pfet $w 2.5 $nf viagt 100] $name $x $y
+    set metal [expr {$nf == 1 ? 4 : 3}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        stack [strip $x 2.5 $nf $k] [expr {$k % 2 ? $cascode_drain : $cascode_source}] $metal
+    }
+    set first [strip $x 2.5 $nf 0]
+    set last [strip $x 2.5 $nf $nf]
+    set gate [expr {$y - [gate_offset pfet $w]}]
+    if {$nf > 1} {
+        wire3 $cascode_source [expr {$first - 0.3}] [expr {$last + 0.3}] 0.5
+        wire3 $cascode_drain [expr {[strip $x 2.5 $nf 1] - 0.3}] [expr {$last + 0.3}] 0.5
+        bar $gate [expr {$first + 0.165}] [expr {$last - 0.165}]
+    }
+    tie $x $gate $vss_rail h
+}
+
+# bleed resistor
+# Turned to lie along the channel. RB1 is the lowest segment with vcn at its right
+# end, and vss leaves from the right end of the top segment beside the guard ring.
+set bleed [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
+    w 0.35 l 80 nx 8 guard 1 viagt 100]
+set bleed_x 43.21
+set bleed_y 17.32
+place $bleed RB $bleed_x $bleed_y 90
+for {set k 0} {$k < 8} {incr k} {
+    set segment($k) [expr {$bleed_y - ($k - 3.5) * 0.83}]
+}
+for {set k 7} {$k > 0} {incr k -1} {
+    set end [expr {$k % 2 ? -1 : 1}]
+    rect m1 [expr {$bleed_x + min($end * 39.945, $end * 42.05)}] \
+        [expr {$segment([expr {$k - 1}]) - 0.125}] \
+        [expr {$bleed_x + max($end * 39.945, $end * 42.05)}] [expr {$segment($k) + 0.125}]
+}
+rect m1 [expr {$bleed_x + 41.5}] [expr {$segment(0) - 0.125}] \
+    [expr {$bleed_x + 42.76}] [expr {$segment(0) + 0.125}]
+riser VCN [expr {$bleed_x + 40.5}] $segment(7) h
+stack [expr {$bleed_x + 41.3}] $segment(0) 4 h
+stack [expr {$bleed_x + 41.3}] $vss_rail 4 h
+wire4 [expr {$bleed_x + 41.3}] $vss_rail $segment(0)
+
+# leak chain, in series from left to right
+set leak_x 42.98
+set leak_y [expr {$mirror_bottom - 1.305}]
+set leak_pitch 15.96
+set leak [device pfet 0.42 14 1 viagt 100]
+foreach name {MLK1 MLK2 MLK3} k {0 1 2} {
+    place $leak $name [expr {$leak_x + $k * $leak_pitch}] $leak_y
+}
+bar [expr {$leak_y - 0.53}] [expr {$leak_x - 6.98}] [expr {$leak_x + 2 * $leak_pitch + 6.98}]
+foreach k {0 1} {
+    set x [expr {$leak_x + $k * $leak_pitch + 7.145}]
+    rect m1 [expr {$x - 0.115}] [expr {$leak_y - 0.115}] \
+        [expr {$x + $leak_pitch - 14.29 + 0.115}] [expr {$leak_y + 0.115}]
+}
+drop LS [expr {$leak_x - 7.145}] $leak_y
+drop SU [expr {$leak_x + 2 * $leak_pitch + 7.145}] $leak_y
+drop VCN [expr {$leak_x + 17.0}] [expr {$leak_y - 0.53}] h
+
+# unit row
+# The two halves of M1 in the middle, four of M2 each side and a dummy at each end,
+# all with the drain on the left
+set unit_x 3.98
+set unit_y 9.72
+set unit_pitch 7.96
+set units {MD1 M2_1 M2_2 M2_3 M2_4 M1_1 M1_2 M2_5 M2_6 M2_7 M2_8 MD2}
+set straps {N1 11.22 N2 10.22 VR 9.22 VSS 8.22}
+set unit_rail [expr {$unit_y - 3.035}]
+set unit [device nfet 4.5 6 1 viagt 100 viagb 100]
+foreach {net x1 x2} {N1 40.3 101.6 N2 8.5 122.0 VR 3.1 87.0 VSS 0.5 95.0} {
+    wire3 [dict get $straps $net] $x1 $x2 0.5
+}
+foreach name $units {
+    set x [expr {$unit_x + [lsearch $units $name] * $unit_pitch}]
+    place $unit $name $x $unit_y
+    switch -glob $name {
+        MD* {set nets {VSS VSS}}
+        M1* {set nets {N1 VSS}}
+        M2* {set nets {N2 VR}}
+    }
+    stack [expr {$x - 3.145}] [dict get $straps [lindex $nets 0]] 3
+    stack [expr {$x + 3.145}] [dict get $straps [lindex $nets 1]] 3
+    if {[string match MD* $name]} {
+        rect m1 [expr {$x - 0.5}] [expr {$unit_y + 2.525}] [expr {$x + 0.5}] $vss_rail
+        rect m1 [expr {$x - 0.5}] $unit_rail [expr {$x + 0.5}] [expr {$unit_y - 2.525}]
+    }
+}
+foreach y [list [expr {$unit_y + 2.525}] [expr {$unit_y - 2.525}]] {
+    bar $y [expr {$unit_x + $unit_pitch - 2.98}] [expr {$unit_x + 10 * $unit_pitch + 2.98}]
+    stack $unit_gate_x $y 4 h
+}
+rect m1 0.35 [expr {$unit_rail - 0.115}] 95.17 [expr {$unit_rail + 0.115}]
+rect m1 0.35 [expr {$vss_rail - 0.115}] [expr {$width - 0.35}] [expr {$vss_rail + 0.115}]
+
+# resistor
+# 24 segments W1.41 L0.6 between the dummies RD1 and RD2, turning at alternate
+# ends, from vr at the top of the first to vss at the top of the last
+set resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 \
+    w 1.41 l 0.6 nx 26 guard 1 viagt 100]
+place $resistor RES 25.16 3.21
+for {set k 0} {$k < 26} {incr k} {
+    set resistor_x($k) [expr {25.16 + ($k - 12.5) * 1.89}]
+}
+for {set k 1} {$k < 24} {incr k} {
+    set y [expr {$k % 2 ? 1.9 : 4.5}]
+    rect m1 [expr {$resistor_x($k) - 0.655}] [expr {$y - 0.5}] \
+        [expr {$resistor_x([expr {$k + 1}]) + 0.655}] [expr {$y + 0.5}]
+}
+foreach k {0 25} {
+    rect m1 [expr {$resistor_x($k) - 0.35}] 0.86 [expr {$resistor_x($k) + 0.35}] 6.27
+}
+rect m1 $resistor_x(24) 4.0 $resistor_x(25) 5.0
+foreach {x net} [list $resistor_x(1) VR 46.4 VSS] {
+    via1 $x 4.5
+    wire2 $x 4.5 [dict get $straps $net]
+    via2 $x [dict get $straps $net]
+}
+foreach x {10.5 30.5} {
+    rect m1 [expr {$x - 0.5}] 6.04 [expr {$x + 0.5}] [expr {$unit_rail + 0.115}]
+}
+
+# cascode bias diodes, each drain jogging on metal3 to the vertical of its net
+foreach {name w l x y vertical} [list \
+    MDN 2 5 90.0 3.2 $vcn_x \
+    MDR 1 3 82.0 2.5 $vcr_x \
+] {
+    set half [expr {($l + 0.29) / 2}]
+    place [device nfet $w $l 1 viagt 100] $name $x $y
+    set drain [expr {$x - $half}]
+    rect m1 [expr {$drain - 0.115}] [expr {$y + $w / 2 - 0.2}] \
+        [expr {$drain + 0.245}] [expr {$y + [gate_offset nfet $w] + 0.115}]
+    stack $drain $y 3
+    wire3 $y [expr {$drain - 0.3}] [expr {$vertical + 0.3}]
+    tie [expr {$x + $half}] $y $unit_rail
+    rect m1 [expr {$x - 0.5}] [expr {$y + [ring_offset nfet $w] - 0.115}] \
+        [expr {$x + 0.5}] [expr {$unit_rail + 0.115}]
+}
+
+# nfet cascodes
+set cascode_y 6.51
+set gates [list [expr {$cascode_y + 5.275}] [expr {$cascode_y - 5.275}]]
+place [device nfet 10 2 2 viagt 100] M1C $vbn_x $cascode_y
+foreach x {96.755 101.335} {
+    stack $x [dict get $straps N1] 3
+}
+stack $vbn_x 4.0 4
+foreach y $gates {
+    bar $y 96.92 101.17
+}
+stack $vcn_x [lindex $gates 1] 4 h
+rect m1 96.0 12.18 102.1 $vss_rail
+place [device nfet 10 2 8 viagt 100] M2C 112.565 $cascode_y
+for {set k 0} {$k <= 8} {incr k} {
+    stack [strip 112.565 2 8 $k] [expr {$k % 2 ? 4.0 : [dict get $straps N2]}] 3
+}
+wire3 4.0 105.4 119.73 0.5
+foreach y $gates {
+    bar $y 103.57 121.56
+}
+stack $vcr_x [lindex $gates 1] 4 h
+rect m1 102.6 12.18 122.5 $vss_rail
+
+# start-up and power-down devices
+# Each row lists name, w, l, drain, gate, source and the side of the drain strip.
+# The nfets hang from the vss rail below the channel and the pfets stand on the vdd
+# rail above it. A source on a rail ties to it, and every other terminal goes to
+# its track.
+set lower_row {
+    MSN  1    6    SC   VBN VSS  right
+    MSNC 1    1    SU   VCN SC   right
+    MINJ 0.5  2    VBP  SU  VSS  left
+    MCL  0.42 0.5  SU   PDI VSS  left
+    MN1  0.5  0.15 PDB  PD  VSS  left
+    MN2  0.5  0.15 PDI  PDB VSS  left
+    MCBN 1    0.5  VBN  PDI VSS  left
+    MCCN 1    0.5  VCN  PDI VSS  left
+    MCCR 1    0.5  VCR  PDI VSS  left
+    MCK  5    5    VSS  SU  VSS  left
+}
+set upper_row {
+    MSW  1    1    LS   PDI  VDD  left
+    MP1  1    0.15 PDB  PD   VDD  left
+    MP2  1    0.15 PDI  PDB  VDD  left
+    MCBP 2    0.5  VBP  PDB  VDD  left
+}
+foreach {rows type start gap rail} [list $lower_row nfet 123.2 0.3 $vss_rail \
+        $upper_row pfet 131.22 0.0 $vdd_rail] {
+    set side [expr {$type eq "nfet" ? -1 : 1}]
+    set guard [expr {$type eq "nfet" ? "viagt" : "viagb"}]
+    set connect [expr {$type eq "nfet" ? "riser" : "drop"}]
+    set cursor $start
+    foreach {name w l drain gate source drain_side} $rows {
+        set half [expr {($l + 0.29) / 2}]
+        set x [expr {$cursor + $half + 0.835}]
+        set cursor [expr {$cursor + 2 * $half + 1.67 + $gap}]
+        set y [expr {$rail + $side * [ring_offset $type $w]}]
+        place [device $type $w $l 1 $guard 100] $name $x $y
+        set x_drain [expr {$drain_side eq "left" ? $x - $half : $x + $half}]
+        set x_source [expr {2 * $x - $x_drain}]
+        set terminal($name) [list $x_drain $x_source $y]
+        foreach net [list $drain $source] xs [list $x_drain $x_source] {
+            if {$net eq "VDD" || $net eq "VSS"} {
+                tie $xs $y $rail
+            } elseif {[info exists track($net)]} {
+                $connect $net $xs $y
+            }
+        }
+
+        # the gate of a short device is taken out past its source strip
+        set y_gate [expr {$y - $side * [gate_offset $type $w]}]
+        set x_gate $x
+        if {$half < 0.6} {
+            set x_gate [expr {$x_source + ($x_source > $x ? 0.5 : -0.5)}]
+            bar $y_gate [expr {min($x, $x_gate) - 0.13}] [expr {max($x, $x_gate) + 0.13}]
+        }
+        $connect $gate $x_gate $y_gate h
+
+        # the unused gate contact of L 0.15 is too small on its own for metal1
+        if {$l < 0.5} {
+            bar [expr {$y + $side * [gate_offset $type $w]}] [expr {$x - 0.2}] [expr {$x + 0.2}]
+        }
+    }
+}
+set vdd_tap [expr {$cursor + 0.64}]
+rect m1 [expr {$start + 0.08}] [expr {$vdd_rail - 0.115}] [expr {$vdd_tap + 0.3}] \
+    [expr {$vdd_rail + 0.115}]
+lassign $terminal(MSN) drain source y
+rect m1 [expr {$drain - 0.115}] [expr {$y - 0.115}] \
+    [expr {[lindex $terminal(MSNC) 1] + 0.115}] [expr {$y + 0.115}]
+
+# bias verticals on metal4, with the levels where they meet metal3
+foreach {net x low high levels} [list \
+    VBN $vbn_x 0.2 $cascode_drain [list $cascode_drain $track(VBN)] \
+    VBN $unit_gate_x [expr {$unit_y - 2.525}] $track(VBN) [list $track(VBN)] \
+    VCN $vcn_x 0.2 $track(VCN) [list $track(VCN) 3.2] \
+    VCN 90.225 $track(VCN) $cascode_drain [list $track(VCN)] \
+    VCR 94.685 $track(VCR) $cascode_drain [list $track(VCR)] \
+    VCR $vcr_x [lindex $gates 1] $track(VCR) [list $track(VCR) 2.5] \
+    VBP $vbp_x 0.2 [expr {$y_row(2) + 5.87}] [list $cascode_drain $track(VBP) 4.0] \
+] {
+    wire4 $x $low $high
+    foreach y $levels {
+        via3 $x $y
+    }
+    lappend landings($net) $x
+}
+
+# vss down the left edge, vdd down to the start-up pfets
+wire4 2.2 0.2 $vss_rail
+stack 2.2 $vss_rail 4 h
+stack 2.2 $unit_rail 4 h
+via3 2.2 [dict get $straps VSS]
+wire4 $vdd_tap $vdd_rail $bottom_rail
+stack $vdd_tap $vdd_rail 4 h
+stack $vdd_tap $bottom_rail 4 h
+
+# channel tracks
+lappend landings(PD) [expr {$width - 0.3}]
+foreach net $channel {
+    set span [lsort -real $landings($net)]
+    wire3 $track($net) [expr {[lindex $span 0] - 0.3}] [expr {[lindex $span end] + 0.3}]
+}
+
+# ports
+rect m4 0.7 [expr {$top - 0.6}] 1.1 $top
+pin VDD 1 m4 0.7 [expr {$top - 0.6}] 1.1 $top
+pin VSS 2 m4 2.0 0 2.4 0.6
+pin PD 3 m3 [expr {$width - 0.6}] [expr {$track(PD) - 0.2}] $width [expr {$track(PD) + 0.2}]
+pin VBN 4 m4 [expr {$vbn_x - 0.2}] 0 [expr {$vbn_x + 0.2}] 0.6
+pin VCN 5 m4 [expr {$vcn_x - 0.2}] 0 [expr {$vcn_x + 0.2}] 0.6
+pin VBP 6 m4 [expr {$vbp_x - 0.2}] 0 [expr {$vbp_x + 0.2}] 0.6
+
+# magic starts with an empty cell that writeall can't name
+cellname delete (UNNAMED)
+select top cell
+writeall force
+gds write sugarbias_core.gds
+quit -noprompt

@@ -6,12 +6,12 @@ sugarbias is a constant-gm bias generator for SKY130. A beta-multiplier referenc
             VDD ─────────────┬───────────────────────────┬──────────────────────┐
                              │                           │                      │
    PD ─► powerdown ─► PDI ─► startup: leaker ─► SU ─► injector pulls VBP down   │
-            │ clamps          sensor (VBN) clears SU                            │
+            │ clamps          sensor (VBN, VCN) clears SU                       │
             ▼                                                                   │
    beta core    M3 │ M4    pfet units, cascodes gated at VSS      VBP ─────────►├─► sources: 8 x (pfet unit + cascode) ─► ISRC0..7
                 M1C│ M2C   nfet cascodes on VCN and VCR                         │
                 M1 │ M2    1 and 4 nfet units, R in M2's source   VBN, VCN ────►├─► sinks:   8 x (nfet unit + cascode) ─► ISNK0..7
-                   R       res_high_po, four segments                           │
+                   R       res_high_po, 24 segments                             │
    cascode bias: VCN and VCR from nfet diodes fed by pfet unit copies of M3     │
             VSS ─────────────┴───────────────────────────┴──────────────────────┘
 ```
@@ -44,14 +44,25 @@ Open items are listed in `signoff/pending`, which CI prints.
 
 ## Use
 
-The project needs the `signoff` command, which is installed on the machine and is the project's sign-off, together with ngspice, xschem, GNU make, Python 3 and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the `signoff` command, which is installed on the machine and is the project's sign-off, together with ngspice, xschem, Magic, netgen, GNU make, Python 3 and the SKY130 PDK under `$PDK_ROOT`. KLayout's Python module (`$PYTHON_EXE`) is needed only for the layout pictures. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
-make main      # netlists the cells and runs the whole generator at typical, printing the sixteen output currents
-make check     # netlists, unit tests, and signoff run on every configuration in signoff/ (what .ci/run calls)
+make main      # netlists and draws the cells and runs the whole generator at typical, printing the sixteen output currents
+make check     # netlists, layouts, unit tests, and signoff run on every configuration in signoff/ (what .ci/run calls)
 ```
 
-Other targets: `make netlists`, `make test` (unit tests), `make signoff`, `make devices` (the device bench at tt, slow and fast) and `make clean`.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make netlists`, `make layout` | the xschem netlists under build/netlist, and the GDS of every drawn cell under build/layout |
+| `make test`, `make signoff` | the unit tests, and signoff run on every configuration |
+| `make devices` | the device bench at tt, slow and fast, on the schematic |
+| `make margins` | Vds - Vdsat of the core, bias and unit devices and the start-up path current, on the schematic at the three corners and 24 crossings |
+| `make loop` | the core's loop gain by double injection, on the schematic at tt, slow and fast |
+| `make crossings` | the shortest bench of each block at the 24 crossings, on the extracted cells |
+| `make pictures` | the layout pictures under doc/layout, from the GDS |
+| `make clean` | removes build/ |
 
 The generator has no clocked logic. PD is a static level buffered by two transistor-level inverters in the power-down cell, so the logic rows and the logic fault of the sign-off have nothing to judge.
 
@@ -60,10 +71,11 @@ The generator has no clocked logic. PD is a static level buffered by two transis
 | Path | Contents |
 |---|---|
 | `xschem/` | the seven leaf cells as xschem schematics; `make_banks.py` writes the two bank schematics |
-| `spice/` | `sugarbias_core` and the top `sugarbias`, hand-written SPICE with estimated wire loads |
-| `benches/` | the ngspice testbenches, the gm command and `transient.py`, which reads the benches' waveforms and prints their figures |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `spice/` | `sugarbias_core` and the top `sugarbias`, hand-written SPICE; the top keeps estimated route loads until it is drawn |
+| `layout/` | one Magic Tcl script for each drawn cell, and `render.py`, which draws the layout pictures |
+| `benches/` | the ngspice testbenches, the gm and loop commands, `transient.py`, which reads the benches' waveforms and prints their figures, and the configurations of the schematic-only and crossing runs |
+| `signoff/` | the sign-off configuration, the locked limits, one configuration for each drawn cell, and the pending list |
 | `tests/` | unit tests of the project's own measurements, their inputs and the planted faults |
-| `doc/` | datasheet, design notes, design review and design failures |
+| `doc/` | datasheet, design notes, design review, design failures, and the layout pictures under `doc/layout` |
 
 The top subcircuit's port order is `VDD VSS PD ISNK0 .. ISNK7 ISRC0 .. ISRC7`.
