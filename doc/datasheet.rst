@@ -42,7 +42,7 @@ The SPICE port order is ``VDD VSS PD ISNK0 .. ISNK7 ISRC0 .. ISRC7``.
 Performance
 -----------
 
-The sign-off run of 2026-12-25 (``make check``) gives the figures below over the tt, slow (ss, 1.62 V, -40 C, low R) and fast (ff, 1.98 V, 85 C, high R) corners. No block is drawn yet, so every figure is from the schematic.
+The sign-off run of 2026-12-25 (``.ci/run``, which calls ``make check``, in a clean clone) gives the figures below over the tt, slow (ss, 1.62 V, -40 C, low R) and fast (ff, 1.98 V, 85 C, high R) corners. Every figure is from the extracted core and banks, with estimated loads of 30 fF on the routes between them, except the start-up path current, which is from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -53,27 +53,31 @@ The sign-off run of 2026-12-25 (``make check``) gives the figures below over the
      - Corner
    * - Output current at 0.9 V
      - 9.2 to 10.8 uA
-     - 10.08 uA
+     - 10.23 uA
      - tt
    * - gm of the test device against typical
      - within 25%
-     - +23.3%
+     - +20.7%
+     - slow
+   * - gm of the test device, every one of 40 mismatch samples
+     - within 25%
+     - +23.7%
      - slow
    * - Mismatch sigma, worst sink
      - 1.0%
-     - 0.52%
+     - 0.49%
      - slow
    * - Mismatch sigma, worst source
      - 1.0%
-     - 0.70%
+     - 0.85%
      - slow
    * - Output change over 1.62 to 1.98 V
      - 2%
-     - 0.057%
-     - fast
+     - 0.25%
+     - slow
    * - Sink change over 0.5 to 1.3 V
      - 2%
-     - 0.029%
+     - 0.051%
      - slow
    * - Source change over 0.3 to 1.0 V
      - 2%
@@ -81,12 +85,28 @@ The sign-off run of 2026-12-25 (``make check``) gives the figures below over the
      - slow
    * - Settling after a 1 us ramp, a 1 ms ramp, PD release
      - 10 us
-     - 0.82 us
+     - 2.76 us
+     - slow
+   * - Settling after a supply dip to 0.7, 0.85 or 1.0 V
+     - 10 us
+     - 1.91 us
+     - slow
+   * - Settling after 10 us, 100 us or 1 ms without supply
+     - 10 us
+     - 2.67 us
      - slow
    * - Settling and ripple with 2 pF across R
      - 10 us, 1%
-     - 0.82 us, 2e-5%
+     - 2.76 us, 5e-5%
      - slow
+   * - Settling and ripple with 30 pF across R
+     - 10 us, 1%
+     - 4.09 us, 5e-5%
+     - slow
+   * - Start-up node beyond either rail
+     - 0.3 V
+     - 0.072 V
+     - fast
    * - Supply current, outputs excluded
      - 70 uA
      - 35.3 uA
@@ -95,10 +115,29 @@ The sign-off run of 2026-12-25 (``make check``) gives the figures below over the
      - 1 uA
      - 0.053 uA
      - fast
-   * - Start-up path current once running
+   * - Start-up path current once running (schematic)
      - 100 nA (stretch)
-     - 11.7 nA
+     - 14.6 nA
      - fast
+
+The loop gain reaches +1 at zero phase only with 68 to 75 pF across R (``make loop``, schematic). Over the 24 crossings of process, supply, temperature and resistor corner, the supply, compliance, settling, ripple, start-up node and power-down figures above hold on the extracted cells (``make crossings``; the gm, mismatch, restart and 1 ms ramp benches were not run there). The output current spans 6.3 to 16.7 uA over the crossings, as a constant-gm reference must, since its row holds at typical only.
+
+Layout
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um²)
+   * - sugarbias_core
+     - 11127
+   * - sugarbias_sinks
+     - 2027
+   * - sugarbias_sources
+     - 5359
+
+The placed top is not drawn yet.
 
 Changes from the long-channel design
 ------------------------------------
@@ -109,7 +148,7 @@ Start-up path
    The discrete design started through a 100 MOhm resistor from VDD into the diode side of the loop, which bled a little current for ever. At 325 Ohm/sq a res_high_po resistor of that value would be some 300,000 squares long, so it cannot be drawn. sugarbias uses a leaker of three long pfets gated by VCN, an nfet sensor on VBN with a cascode on VCN, and an nfet injector on VBP. The leaker is cut off by VCN once the core runs and opened by a switch under power-down, so the start-up path draws 0.41 nA at tt and 14.6 nA at fast once running (``make margins``, schematic), and the start-up fires again on every release of PD and after every supply dip.
 
 Cascoding
-   The discrete design was a plain four-transistor loop, so its current moved with VDD through the output conductance of every device, and its mirrors moved with the output voltage. sugarbias cascodes every branch. The nfet cascodes follow the wide-swing form of the self-biased cascode mirror ("NMOS self-biased cascoded current mirror", ICclopedia, Operating Point Analysis), with a separate diode bias VCN so that the units keep about 0.1 V above Vdsat. M2 gets its own bias VCR because DIBL limits the long nfet bins. The pfet cascodes are gated at VSS instead of a generated bias, which keeps every pfet unit at one Vsd. SUPPLY_CHANGE_SENTENCE
+   The discrete design was a plain four-transistor loop, so its current moved with VDD through the output conductance of every device, and its mirrors moved with the output voltage. sugarbias cascodes every branch. The nfet cascodes follow the wide-swing form of the self-biased cascode mirror ("NMOS self-biased cascoded current mirror", ICclopedia, Operating Point Analysis), with a separate diode bias VCN so that the units keep about 0.1 V above Vdsat. M2 gets its own bias VCR because DIBL limits the long nfet bins. The pfet cascodes are gated at VSS instead of a generated bias, which keeps every pfet unit at one Vsd. The supply moves the outputs by 0.25% at most (extracted, slow corner).
 
 Resistor
-   The discrete design used a single discrete resistor and became unstable when capacitance, such as a scope probe, was placed across it (Experiment 1). sugarbias uses about 10 kOhm of res_high_po as 24 equal segments of W 1.41 um between two dummies. The design relies on the gate capacitance of the banks to put the poles at VBN and VBP well below 1/(R·C) for the 2 pF that the specification places across the resistor, so that the loop gain stays below one. A broken-loop AC run of the core (``make loop``, schematic) gives a DC loop gain of +0.62 to +0.63 and no zero-phase point with a larger gain up to 30 pF across R. The loop reaches +1 only with 68 to 75 pF across R. SHUNT_SENTENCE
+   The discrete design used a single discrete resistor and became unstable when capacitance, such as a scope probe, was placed across it (Experiment 1). sugarbias uses about 10 kOhm of res_high_po as 24 equal segments of W 1.41 um between two dummies. The design relies on the gate capacitance of the banks to put the poles at VBN and VBP well below 1/(R·C) for the 2 pF that the specification places across the resistor, so that the loop gain stays below one. A broken-loop AC run of the core (``make loop``, schematic) gives a DC loop gain of +0.62 to +0.63 and no zero-phase point with a larger gain up to 30 pF across R. The loop reaches +1 only with 68 to 75 pF across R. In the shunt bench, with 2 pF across the resistor, the outputs settle in 2.76 us at slow, and with 30 pF in 4.09 us, with no sustained oscillation (extracted).

@@ -137,7 +137,7 @@ The gm bench simulates two halves sized as M1 as a source follower on sink 0, ga
      -
      - 0.58
 
-The first-cut figures are those of the design review. The present figures are the schematic run ``signoff sim signoff/sugarbias.toml gm --corner slow,fast --samples 40 --schematic`` (run ``build/lead3``).
+The first-cut figures are those of the design review. The present figures are from the schematic run of the three corners (run ``build/schematic``). The sign-off run on the extracted cells gives 18.3 to 23.7% at slow with a sigma of 1.24%, and -14.9 to -11.9% at fast with a sigma of 0.67%, because the renumbered devices draw other samples.
 
 The nominal +20.7% at slow is made of 1/R (+18.1%), the cold lift of gm1·R (+1.2%) and the follower's body effect and the remaining terms (+0.9%). The 24 short segments take 3 points off 1/R.
 
@@ -364,7 +364,44 @@ Layout
 
 Each cell is drawn by one Magic Tcl script under layout/ from the kit's device generators, and ``make layout`` writes its GDS under build/layout/. ``make pictures`` renders each GDS to a PNG under doc/layout/.
 
-LAYOUT_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area (um²)
+     - Budget (um²)
+     - Wiring (fF)
+     - DRC
+     - LVS
+   * - sugarbias_core
+     - 11127
+     - 15000
+     - 1655
+     - no violation
+     - 80 devices and 6 ports match
+   * - sugarbias_sinks
+     - 2027
+     - 8000
+     - 195
+     - no violation
+     - 30 devices and 11 ports match
+   * - sugarbias_sources
+     - 5359
+     - 8000
+     - 1149
+     - no violation
+     - 30 devices and 11 ports match
+
+The figures come from the sign-off runs of signoff/sugarbias_core.toml, signoff/sugarbias_sinks.toml and signoff/sugarbias_sources.toml made by ``.ci/run`` on 2026-12-25, which also check DRC with the kit's KLayout deck and Magic's full rules (antenna rules are not run). Each cell's configuration carries one more row on the block alone: the core's supply current after a 1 us ramp (33.1 to 35.7 uA, limit 20 to 70 uA) and each bank's largest copy error against its reference current (sinks 0.099%, sources 0.28%, limit 2%). The sink bank's configuration plants a layout fault in which one unit half of output 3 lands on the inner net of output 4, and the core's one in which the start-up sensor's gate lands on the VBP track. LVS catches both.
+
+.. image:: layout/sugarbias_core.png
+   :alt: sugarbias_core layout
+
+.. image:: layout/sugarbias_sinks.png
+   :alt: sugarbias_sinks layout
+
+.. image:: layout/sugarbias_sources.png
+   :alt: sugarbias_sources layout
 
 The core's nine pfets of W 111 um (M3, M4, M5, M6 and the two dummies) form a 3 by 3 square. Each half of M3 and of M4 sits diagonally opposite its twin, M5's halves lie above and below M6, and the dummies close the ends of the middle row. Below it, one row holds MD1, four halves of M2, the two halves of M1, four more halves of M2 and MD2, so M1 sits at the centre of M2. The 24 resistor segments lie side by side between their two dummies. The start-up, power-down and bias devices are placed in two plain rows beside them.
 
@@ -373,7 +410,173 @@ Each bank has two unit rows and a cascode row. The two halves of every output li
 Schematic and extracted figures
 -------------------------------
 
-EXTRACTED_TABLE
+Every row of the sign-off is given below with its worst figure and where it occurs, from the schematic (run ``build/schematic``, ``signoff sim signoff/sugarbias.toml ... --corner tt,slow,fast --schematic``) and from the extracted core and banks (the sign-off run of ``.ci/run`` in a clean clone on 2026-12-25). Each figure is judged at the corners that its row names.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Schematic
+     - Extracted
+   * - iout_typ
+     - 9.2 to 10.8 uA
+     - 10.24, tt
+     - 10.23, tt
+   * - gm_track
+     - -25 to 25 %
+     - 20.68, slow
+     - 20.67, slow
+   * - sink_mismatch_0
+     - at most 1 %
+     - 0.479, slow (sigma of 40)
+     - 0.413, slow (sigma of 40)
+   * - sink_mismatch_1
+     - at most 1 %
+     - 0.444, slow (sigma of 40)
+     - 0.462, slow (sigma of 40)
+   * - sink_mismatch_2
+     - at most 1 %
+     - 0.38, slow (sigma of 40)
+     - 0.486, slow (sigma of 40)
+   * - sink_mismatch_3
+     - at most 1 %
+     - 0.382, slow (sigma of 40)
+     - 0.455, slow (sigma of 40)
+   * - sink_mismatch_4
+     - at most 1 %
+     - 0.347, slow (sigma of 40)
+     - 0.451, slow (sigma of 40)
+   * - sink_mismatch_5
+     - at most 1 %
+     - 0.43, slow (sigma of 40)
+     - 0.395, slow (sigma of 40)
+   * - sink_mismatch_6
+     - at most 1 %
+     - 0.391, slow (sigma of 40)
+     - 0.429, slow (sigma of 40)
+   * - sink_mismatch_7
+     - at most 1 %
+     - 0.37, slow (sigma of 40)
+     - 0.425, slow (sigma of 40)
+   * - source_mismatch_0
+     - at most 1 %
+     - 0.816, slow (sigma of 40)
+     - 0.565, slow (sigma of 40)
+   * - source_mismatch_1
+     - at most 1 %
+     - 0.594, slow (sigma of 40)
+     - 0.522, slow (sigma of 40)
+   * - source_mismatch_2
+     - at most 1 %
+     - 0.765, slow (sigma of 40)
+     - 0.738, slow (sigma of 40)
+   * - source_mismatch_3
+     - at most 1 %
+     - 0.559, slow (sigma of 40)
+     - 0.662, slow (sigma of 40)
+   * - source_mismatch_4
+     - at most 1 %
+     - 0.549, slow (sigma of 40)
+     - 0.614, slow (sigma of 40)
+   * - source_mismatch_5
+     - at most 1 %
+     - 0.45, slow (sigma of 40)
+     - 0.84, slow (sigma of 40)
+   * - source_mismatch_6
+     - at most 1 %
+     - 0.822, slow (sigma of 40)
+     - 0.847, slow (sigma of 40)
+   * - source_mismatch_7
+     - at most 1 %
+     - 0.665, slow (sigma of 40)
+     - 0.639, slow (sigma of 40)
+   * - supply_change
+     - at most 2 %
+     - 0.247, slow
+     - 0.247, slow
+   * - sink_compliance
+     - at most 2 %
+     - 0.0507, slow
+     - 0.0511, slow
+   * - source_compliance
+     - at most 2 %
+     - 0.00211, slow
+     - 0.00214, slow
+   * - settle_ramp_1us
+     - at most 10 us
+     - 2.48, slow
+     - 2.72, slow
+   * - settle_ramp_1ms
+     - at most 10 us
+     - 0, tt
+     - 0, tt
+   * - settle_pd_release
+     - at most 10 us
+     - 2.52, slow
+     - 2.76, slow
+   * - shunt_settle
+     - at most 10 us
+     - 2.52, slow
+     - 2.76, slow
+   * - shunt_ripple
+     - at most 1 %
+     - 4.6e-05, slow
+     - 4.8e-05, slow
+   * - idd
+     - at most 70 uA
+     - 35.34, tt
+     - 35.3, tt
+   * - idd_pd
+     - at most 1 uA
+     - 0.0529, fast at 85 C
+     - 0.0533, fast at 85 C
+   * - model_match
+     - at most 3 %
+     - not measured
+     - not measured
+   * - gm_track_mismatch
+     - -25 to 25 %
+     - 22.62, slow (sample 36)
+     - 23.71, slow (sample 12)
+   * - brownout_settle
+     - at most 10 us
+     - 1.74, slow
+     - 1.91, slow
+   * - su_high_ramp
+     - at most 0.3 V
+     - 0.0263, slow
+     - 0.0115, slow
+   * - su_low_ramp
+     - at most 0.3 V
+     - 0.0224, slow
+     - 0.00572, slow
+   * - su_high_release
+     - at most 0.3 V
+     - 0.0389, tt
+     - 0.0259, tt
+   * - su_low_release
+     - at most 0.3 V
+     - 0.0629, fast
+     - 0.0716, fast
+   * - shunt_30p_settle
+     - at most 10 us
+     - 3.84, slow
+     - 4.09, slow
+   * - shunt_30p_ripple
+     - at most 1 %
+     - 4.4e-05, slow
+     - 4.6e-05, slow
+   * - restart_settle
+     - at most 10 us
+     - 2.42, slow
+     - 2.67, slow
+   * - startup_idle (stretch)
+     - at most 100 nA
+     - 14.6, fast (make margins)
+     - not measured
+
+The extraction adds 1655 fF of wiring to the core, 195 fF to the sink bank and 1149 fF to the source bank. It slows the start-up and settling figures by 6 to 10%, and it leaves the DC figures within 1%. The mismatch rows differ between the two runs mostly because the extracted devices are numbered afresh and draw other samples. The worst gm sample at slow moves from 22.6% to 23.7% for the same reason (sigma 1.08% on the schematic, 1.24% extracted, mean 20.6% and 20.5%). The start-up path current reads a device current inside the core, so it has no extracted figure. Its schematic figure is from ``make margins``.
 
 Crossings
 ---------

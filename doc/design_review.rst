@@ -75,7 +75,7 @@ The first cut was simulated on its schematic beyond its own benches: 30 crossing
      - Test or run
    * - 9
      - The gm row is missed at slow once mismatch is counted: 18.9 to 27.1% over 40 samples, sigma 1.8%, 6 samples above 25%. M3 and M4 gave 1.6% of that sigma.
-     - The core pfet mirror (M3, M4 and their copies M5, M6) was made two halves of W 111 um and L 5 um each, 4.4 times the area of a source unit, with two pfet dummies. The resistor became 24 short segments, which cuts its corner spread. At slow the 40 samples now give 18.2 to 22.6%, sigma 1.08%.
+     - The core pfet mirror (M3, M4 and their copies M5, M6) was made two halves of W 111 um and L 5 um each, 4.4 times the area of a source unit, with two pfet dummies. The resistor became 24 short segments, which cuts its corner spread. At slow the 40 samples now give 18.2 to 22.6%, sigma 1.08%, on the schematic (run ``build/schematic``), and 18.3 to 23.7%, sigma 1.24%, on the extracted cells (sign-off run of 2026-12-25).
      - own row gm_track_mismatch, every one of 40 samples at slow and fast
    * - 10
      - After a 5 us dip to 0.85 V the start-up stays almost off, because VBN keeps its charge and the sensor on VBN holds the injector off. The outputs took 10.1 us at slow.

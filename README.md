@@ -18,29 +18,40 @@ sugarbias is a constant-gm bias generator for SKY130. A beta-multiplier referenc
 
 ## Results
 
-Sign-off figures from `signoff run signoff/sugarbias.toml` (the run that `make check` makes), on 2026-12-25, over the tt, slow (ss, 1.62 V, -40 C, low R) and fast (ff, 1.98 V, 85 C, high R) corners. No block is drawn yet, so every figure comes from the schematic with junction areas and estimated wire loads, and the rows that the specification sets on extracted transistors are met on the schematic only.
+Sign-off figures from the run of `.ci/run` (which calls `make check`) in a clean clone on 2026-12-25, over the tt, slow (ss, 1.62 V, -40 C, low R) and fast (ff, 1.98 V, 85 C, high R) corners. The core, the sink bank and the source bank are drawn, and every figure below is from their extractions (capacitance only), with estimated loads of 30 fF on the routes of the top between them. Only the start-up path current is from the schematic, because it is a device current inside the core. The verdict of `signoff/sugarbias.toml` is SIGNOFF OPEN: everything that fails is on the pending list. The three drawn cells each give SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Output current of every output, held at 0.9 V | 9.2 to 10.8 uA | 10.081 uA | tt | met on the schematic |
-| gm of the test device against its typical value | -25 to 25 % | 23.26 % | slow | met on the schematic |
-| Sink mismatch, worst of eight outputs (40 samples) | 1.0 % | 0.519 % | slow | met on the schematic |
-| Source mismatch, worst of eight outputs (40 samples) | 1.0 % | 0.698 % | slow | met on the schematic |
-| Output change over 1.62 to 1.98 V | 2 % | 0.057 % | fast | met on the schematic |
-| Sink compliance, 0.5 to 1.3 V | 2 % | 0.029 % | slow | met on the schematic |
-| Source compliance, 0.3 to 1.0 V | 2 % | 0.0022 % | slow | met on the schematic |
-| Settling after a 1 us supply ramp | 10 us | 0.76 us | slow | met on the schematic |
-| Settling after a 1 ms supply ramp | 10 us | 0 us | all | met on the schematic |
-| Settling after power-down release | 10 us | 0.82 us | slow | met on the schematic |
-| Settling with 2 pF across the resistor | 10 us | 0.82 us | slow | met on the schematic |
-| Ripple with 2 pF across the resistor | 1 % | 1.9e-5 % | slow | met on the schematic |
-| Supply current, outputs excluded | 70 uA | 35.3 uA | tt | met on the schematic |
-| Supply current under power-down, 85 C | 1 uA | 0.053 uA | fast | met on the schematic |
+| Output current of every output, held at 0.9 V | 9.2 to 10.8 uA | 10.234 uA | tt | met, extracted |
+| gm of the test device against its typical value | -25 to 25 % | 20.67 % | slow | met, extracted |
+| gm with mismatch, every one of 40 samples (own row) | -25 to 25 % | 23.71 % | slow | met, extracted |
+| Sink mismatch, worst of eight outputs (40 samples) | 1.0 % | 0.486 % | slow | met, extracted |
+| Source mismatch, worst of eight outputs (40 samples) | 1.0 % | 0.847 % | slow | met, extracted |
+| Output change over 1.62 to 1.98 V | 2 % | 0.247 % | slow | met, extracted |
+| Sink compliance, 0.5 to 1.3 V | 2 % | 0.051 % | slow | met, extracted |
+| Source compliance, 0.3 to 1.0 V | 2 % | 0.0021 % | slow | met, extracted |
+| Settling after a 1 us supply ramp | 10 us | 2.72 us | slow | met, extracted |
+| Settling after a 1 ms supply ramp | 10 us | 0 us | all | met, extracted |
+| Settling after power-down release | 10 us | 2.76 us | slow | met, extracted |
+| Settling with 2 pF across the resistor | 10 us | 2.76 us | slow | met, extracted |
+| Ripple with 2 pF across the resistor | 1 % | 4.8e-5 % | slow | met, extracted |
+| Settling and ripple with 30 pF across the resistor (own rows) | 10 us, 1 % | 4.09 us, 4.6e-5 % | slow | met, extracted |
+| Supply current, outputs excluded | 70 uA | 35.3 uA | tt | met, extracted |
+| Supply current under power-down, 85 C | 1 uA | 0.053 uA | fast | met, extracted |
 | Model against transistors, output current | 3 % | | | not built |
-| Start-up path current once running (stretch) | 100 nA | 11.7 nA | fast | met on the schematic |
-| Restart after 10 us, 100 us or 1 ms without supply (own row) | 10 us | 5.2 us | slow | met on the schematic |
+| Start-up path current once running (stretch) | 100 nA | 14.6 nA | fast | schematic only (`make margins`); not measurable on the extracted core |
+| Restart after 10 us, 100 us or 1 ms without supply (own row) | 10 us | 2.67 us | slow | met, extracted |
+| Recovery from dips to 0.7, 0.85 and 1.0 V (own row) | 10 us | 1.91 us | slow | met, extracted |
+| Start-up node above VDD, 1 us ramp and PD release (own rows) | 0.3 V | 0.026 V | tt | met, extracted |
+| Start-up node below VSS, 1 us ramp and PD release (own rows) | 0.3 V | 0.072 V | fast | met, extracted |
 
-Open items are listed in `signoff/pending`, which CI prints.
+| Drawn cell | Area | Budget | DRC | LVS |
+|---|---|---|---|---|
+| sugarbias_core | 11127 um² | 15000 um² | no violation | match |
+| sugarbias_sinks | 2027 um² | 8000 um² | no violation | match |
+| sugarbias_sources | 5359 um² | 8000 um² | no violation | match |
+
+Open items are listed in `signoff/pending`, which CI prints. The design notes give the schematic and extracted figures of every row side by side, the crossings, the margins and the loop gain.
 
 ## Use
 
