@@ -62,3 +62,13 @@ Start-up capacitor to VDD
 -------------------------
 
 MCK was first a pfet from SU to VDD. With SU near VDD that pfet is in depletion and gives only about 52 fF, so when the core caught after PD release, the step of VCN coupled through the leaker's last device and lifted SU 0.31 V above VDD at fs, 1.98 V, 85 C. With SU low it gave its full 189 fF and pulled SU 0.36 to 0.44 V below VSS whenever the supply fell in 1 to 10 us. MCK was made an nfet capacitor from SU to VSS, which has its full value whenever SU is high and does not follow the supply. The start-up review describes the cases and the runs.
+
+Start-up node lost in the extracted core
+----------------------------------------
+
+The first extracted run of ramp_1us stopped with "no such vector xdut.xcore.xstartup.su". In the extracted core the start-up cell is flattened and its node is named xstartup_su, while the schematic names it xstartup.su, and signoff does not map one to the other for a net inside a subcircuit of a drawn cell. SU was made a port of the start-up cell and joined to a net su of the core, as VR already was. Both netlists then name it xdut.xcore.su.
+
+Stretch row on the pending list
+-------------------------------
+
+The first clean-clone run failed on the pending row for startup_idle, because signoff only notes a stretch row that gives no value, and a pending row under which nothing fails must be removed. The item stands under a plain key of the project's own.
