@@ -2,9 +2,10 @@
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from spicerun import SPICEINIT, BenchError, problems, setting, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "sugarbias.spice"
@@ -14,12 +15,7 @@ SETTLED = "25u"
 LEAST_SINK = 1e-6
 READ = ("gm_half1", "gm_half2", "isink0", "vsink0")
 
-PROBLEM = re.compile(r"^\s*(error|fatal)\b|failed!|simulation\(s\) aborted|timestep too small|unable to open|"
-                     r"undefined parameter|too (few|many) parameters|no such (vector|device|command)|"
-                     r"^warning from checkvalid|^warning: (upper|lower) limit", re.I)
 MEASURE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)(\s+(from|to|at)=.*)?$", re.I)
-
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 BENCH = """\
 vsupply supply 0 pwl(0 0 1u {{vdd}})
@@ -53,9 +49,6 @@ JUNCTIONS = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' 
              "nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1")
 
 
-class BenchError(Exception):
-    pass
-
 
 def deck(title, setup, netlist):
     holds = [f"vsnk{k} isnk{k} 0 0.9" for k in range(1, 8)] + [f"vsrc{k} isrc{k} 0 0.9" for k in range(8)]
@@ -71,10 +64,6 @@ def typical_deck(pdk_root, netlist, header_text=""):
     options = [line.strip() for line in header_text.splitlines() if line.strip().lower().startswith(".option")]
     setup = [f'.lib "{Path(pdk_root) / MODELS}" tt', *options, ".temp 27", ".param vdd=1.8"]
     return deck("gm test device at typical", setup, netlist)
-
-
-def problems(text):
-    return [line.strip() for line in text.splitlines() if PROBLEM.search(line)]
 
 
 def measures(text):
@@ -121,23 +110,6 @@ def figures(corner_log, typical_log):
     gm, isink0, vsink0 = operating_point(corner_log, "corner run")
     gm_typical, *_ = operating_point(typical_log, "typical run")
     return [("gm", gm), ("gm_typ", gm_typical), ("isink0", isink0 * 1e6), ("vsink0", vsink0), ("gm_dev", deviation(gm, gm_typical))]
-
-
-def simulate(path, folder):
-    log = path.with_suffix(".log")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode} on {path.name}; see {log}")
-    return text
-
-
-def setting(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 def main():

@@ -4,9 +4,10 @@ import cmath
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+from spicerun import SPICEINIT, BenchError, problems, setting, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "sugarbias.spice"
@@ -28,13 +29,8 @@ CORNERS = ("tt", "slow", "fast")
 # the first point of the sweep must lie this close to the real axis to stand for DC
 DC_PHASE = math.radians(1)
 
-PROBLEM = re.compile(r"^\s*(error|fatal)\b|failed!|simulation\(s\) aborted|timestep too small|unable to open|"
-                     r"singular matrix|undefined parameter|no such (vector|device|command)|could not find|"
-                     r"^warning from checkvalid|^warning: (upper|lower) limit", re.I)
 PRINTED = re.compile(r"^\s*(i\(vsnk0\)|i\(vsrc0\))\s*=\s*(\S+)\s*$", re.I)
 FIGURE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)\s*$", re.I)
-
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 BENCH = """\
 vsupply vdd 0 {{vdd}}
@@ -51,9 +47,6 @@ iinject 0 {driver} dc 0 ac 0
 cshunt {resistor} 0 {capacitance}
 """
 
-
-class BenchError(Exception):
-    pass
 
 
 class CoreOff(BenchError):
@@ -228,10 +221,6 @@ def label(capacitance):
     return f"{capacitance * 1e12:g}p"
 
 
-def problems(text):
-    return [line.strip() for line in text.splitlines() if PROBLEM.search(line)]
-
-
 def operating_point(text):
     """Sink 0 and source 0 currents in A, each positive when it flows the right way."""
     found = {}
@@ -261,17 +250,13 @@ class Simulator:
         """The ngspice log and one loop-gain curve for each capacitance."""
         name = f"loop{self.runs}"
         self.runs += 1
-        path, log = self.folder / f"{name}.sp", self.folder / f"{name}.log"
+        path = self.folder / f"{name}.sp"
         files = [(self.folder / f"{name}_voltage{index}.txt", self.folder / f"{name}_current{index}.txt")
                  for index in range(len(capacitances))]
         for file in (file for pair in files for file in pair):
             file.unlink(missing_ok=True)
         path.write_text(deck(self.header, self.netlist, capacitances, name))
-        with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=out, stderr=subprocess.STDOUT)
-        text = log.read_text(errors="replace")
-        if done.returncode != 0:
-            raise BenchError(f"ngspice exited with {done.returncode} on {path.name}; see {log}")
+        text = simulate(path, self.folder)
         if trouble := problems(text):
             raise BenchError(f"{path.name}: ngspice reported '{trouble[0]}'")
         return text, [read_curve(voltage, current) for voltage, current in files]
@@ -318,13 +303,6 @@ def measure(simulator):
         else:
             low = middle
     return figures + [("c_unity", geometric_middle(low, high) * 1e12)]
-
-
-def setting(name):
-    value = os.environ.get(name, "")
-    if not value:
-        raise BenchError(f"{name} is not set")
-    return value
 
 
 def bench():

@@ -15,6 +15,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "loop"
 SCRIPT = ROOT / "benches" / "loop.py"
 
+# the bench scripts import their neighbours, as they do when run from benches/
+sys.path.insert(0, str(SCRIPT.parent))
 spec = importlib.util.spec_from_file_location("loop", SCRIPT)
 loop = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(loop)
