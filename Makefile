@@ -71,7 +71,7 @@ crossings: netlists layout
 # loop gain of the beta multiplier, from the schematic only, so it stays out of the sign-off
 loop: netlists
 	@status=0; \
-	$(SIGNOFF) sim benches/schematic.toml loop --corner tt,slow,fast --schematic -j 2 --out build/loop || status=1; \
+	$(SIGNOFF) sim benches/schematic.toml loop --corner tt,slow,fast --schematic -j $(JOBS) --out build/loop || status=1; \
 	$(PYTHON) benches/loop.py table build/loop/spec/loop || status=1; \
 	exit $$status
 

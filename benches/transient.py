@@ -447,13 +447,13 @@ def figures(options, waves):
 def arguments(argv=None):
     commands = parser()
     options = commands.parse_args(argv)
-    try:
-        if options.kind == "restart":
-            options.drop = [drop(words) for words in options.drop]
-        if options.kind == "brownout":
-            options.dip = [dip(words) for words in options.dip]
-    except argparse.ArgumentTypeError as error:
-        commands.error(f"argument --{options.kind == 'restart' and 'drop' or 'dip'}: {error}")
+    events = {"restart": ("drop", drop), "brownout": ("dip", dip)}
+    if options.kind in events:
+        flag, parse = events[options.kind]
+        try:
+            setattr(options, flag, [parse(words) for words in getattr(options, flag)])
+        except argparse.ArgumentTypeError as error:
+            commands.error(f"argument --{flag}: {error}")
     return options
 
 
