@@ -5,7 +5,7 @@ import re
 import sys
 from pathlib import Path
 
-from spicerun import SPICEINIT, BenchError, problems, setting, simulate
+from spicerun import SPICEINIT, BenchError, includes, problems, setting, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "sugarbias.spice"
@@ -53,7 +53,7 @@ JUNCTIONS = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' 
 def deck(title, setup, netlist):
     holds = [f"vsnk{k} isnk{k} 0 0.9" for k in range(1, 8)] + [f"vsrc{k} isrc{k} 0 0.9" for k in range(8)]
     body = BENCH.format(holds="\n".join(holds), junctions=JUNCTIONS, stop=STOP, settled=SETTLED)
-    return "\n".join([title, *setup, f'.include "{netlist}"', f'.include "{TOP}"', "", body])
+    return "\n".join([title, *setup, *includes(netlist, TOP), "", body])
 
 
 def corner_deck(header, netlist):

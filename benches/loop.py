@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from spicerun import SPICEINIT, BenchError, problems, setting, simulate
+from spicerun import SPICEINIT, BenchError, includes, problems, setting, simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "sugarbias.spice"
@@ -107,7 +107,7 @@ def deck(header, netlist, capacitances, name="loop"):
                     "destroy all"]
     control += [".endc", ".end"]
     return "\n".join(["sugarbias core loop gain by double injection", f'.include "{header}"',
-                      f'.include "{netlist}"', f'.include "{TOP}"', "", body, *control]) + "\n"
+                      *includes(netlist, TOP), "", body, *control]) + "\n"
 
 
 def read_columns(path):

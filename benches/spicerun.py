@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+from pathlib import Path
 
 # lines of an ngspice log that void a run, whatever it printed after them
 PROBLEM = re.compile(r"^\s*(error|fatal)\b|failed!|simulation\(s\) aborted|timestep too small|unable to open|"
@@ -34,3 +35,10 @@ def setting(name):
     if not value:
         raise BenchError(f"{name} is not set")
     return value
+
+
+def includes(netlist, top):
+    """The .include lines for a sign-off netlist, adding the top netlist only where the top is not drawn."""
+    path = Path(netlist)
+    drawn = path.is_file() and re.search(r"(?im)^\.subckt\s+sugarbias\s", path.read_text(errors="replace"))
+    return [f'.include "{netlist}"'] if drawn else [f'.include "{netlist}"', f'.include "{top}"']

@@ -14,6 +14,9 @@ SOURCES = [f"src{k}" for k in range(8)]
 OUTPUTS = SINKS + SOURCES
 SU = "v(xdut.xcore.su)"
 
+# the extracted top flattens the start-up node of the core into a net of its own
+EXTRACTED_NAMES = {"v(xdut.xcore_su)": SU}
+
 # a running output outside this window is a dead or a runaway generator
 LOWEST = 3e-6
 HIGHEST = 30e-6
@@ -61,7 +64,9 @@ def read_waves(path):
     if not text.endswith("\n"):
         raise WaveError(f"{path} ends inside a row")
     lines = [line for line in text.split("\n") if line.strip()]
-    names = [name.lower() for name in lines[0].split()]
+    names = [EXTRACTED_NAMES.get(name.lower(), name.lower()) for name in lines[0].split()]
+    if len(set(names)) < len(names):
+        raise WaveError(f"{path} names a vector twice")
     if len(names) < 2 or names[0] != "time":
         raise WaveError(f"{path} does not start with a header of time and vector names (wrdata needs wr_vecnames and wr_singlescale)")
 

@@ -4,12 +4,4 @@
 xcore VDD VSS PD VBN VCN VBP sugarbias_core
 xsinks VBN VCN VSS ISNK0 ISNK1 ISNK2 ISNK3 ISNK4 ISNK5 ISNK6 ISNK7 sugarbias_sinks
 xsources VDD VBP VSS ISRC0 ISRC1 ISRC2 ISRC3 ISRC4 ISRC5 ISRC6 ISRC7 sugarbias_sources
-
-* estimated wire loads to the banks, met2 at 0.1 fF/um
-* vbn, 300 um
-cw_vbn VBN VSS 30f
-* vcn, 300 um
-cw_vcn VCN VSS 30f
-* vbp, 300 um
-cw_vbp VBP VSS 30f
 .ends

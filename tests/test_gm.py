@@ -122,6 +122,16 @@ class Decks(unittest.TestCase):
         self.assertIn("vsense follower isnk0 0", text)
         self.assertNotIn(".op", text)
 
+    def test_top_netlist_only_where_the_top_is_not_drawn(self):
+        with tempfile.TemporaryDirectory() as folder:
+            leaves, whole = Path(folder) / "leaves.spice", Path(folder) / "whole.spice"
+            leaves.write_text(".subckt sugarbias_core VDD VSS PD VBN VCN VBP\n.ends\n")
+            whole.write_text(".subckt sugarbias_core VDD VSS PD VBN VCN VBP\n.ends\n.SUBCKT sugarbias VDD VSS PD\n.ends\n")
+            top = f'.include "{gm.TOP}"'
+            self.assertIn(top, gm.corner_deck("h", str(leaves)).split("\n"))
+            self.assertNotIn(top, gm.corner_deck("h", str(whole)).split("\n"))
+            self.assertIn(f'.include "{whole}"', gm.corner_deck("h", str(whole)).split("\n"))
+
 
 class Command(unittest.TestCase):
     def run_script(self, **settings):

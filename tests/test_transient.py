@@ -593,6 +593,23 @@ class Excursion(unittest.TestCase):
         with self.assertRaises(transient.WaveError):
             transient.excursion(waves(times, {"v(vdd)": [1.8] * len(times)}))
 
+    def test_extracted_name(self):
+        times = grid(10 * U)
+        data = waves(times, {"v(xdut.xcore_su)": pwl(times, [(0, 0), (2 * U, 2.3), (4 * U, 0.4)]),
+                             "v(vdd)": pwl(times, [(0, 0), (1 * U, 1.8)])})
+        with tempfile.TemporaryDirectory() as folder:
+            write(Path(folder, "waves.txt"), data)
+            figures = named(transient.excursion(transient.read_waves(Path(folder, "waves.txt"))))
+        self.assertAlmostEqual(figures["su_high"], 0.5, places=6)
+
+    def test_both_names(self):
+        times = grid(10 * U)
+        data = waves(times, {transient.SU: [0.1] * len(times), "v(xdut.xcore_su)": [0.2] * len(times)})
+        with tempfile.TemporaryDirectory() as folder:
+            write(Path(folder, "waves.txt"), data)
+            with self.assertRaises(transient.WaveError):
+                transient.read_waves(Path(folder, "waves.txt"))
+
 
 class Command(unittest.TestCase):
     POST = ["ramp", "--event", "1u", "--early", "30u:34u", "--final", "36u:40u"]
