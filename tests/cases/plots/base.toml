@@ -1,0 +1,13 @@
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[corner]]
+name = "slow"
+process = "ss"
+vdd = 1.62
+temp = -40
+res = "low"
+cap = "low"
