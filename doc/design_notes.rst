@@ -1,7 +1,7 @@
 Design notes
 ============
 
-The core, the sink bank and the source bank are drawn, and the sign-off simulates their extractions (capacitance only). The routes of the top between them are still estimated wire loads of 30 fF on each of VBN, VCN and VBP. Each table names the run that made it. A schematic run uses ``--schematic`` and the netlists that xschem writes, with junction areas from the kit's symbols.
+The whole generator is drawn: the core, the sink bank and the source bank are placed in a top that carries their routes, and the sign-off simulates one extraction of that top (capacitance only). Each table names the run that made it. A schematic run uses ``--schematic`` and the netlists that xschem writes, with junction areas from the kit's symbols.
 
 Devices
 -------
@@ -137,7 +137,7 @@ The gm bench simulates two halves sized as M1 as a source follower on sink 0, ga
      -
      - 0.58
 
-The first-cut figures are those of the design review. The present figures are from the schematic run of the three corners (run ``build/schematic``). The sign-off run on the extracted cells gives 18.3 to 23.7% at slow with a sigma of 1.24%, and -14.9 to -11.9% at fast with a sigma of 0.67%, because the renumbered devices draw other samples.
+The first-cut figures are those of the design review. The present figures are from the schematic run of the three corners (run ``build/schematic``). The sign-off run on the extracted top (``.ci/run`` of 2026-12-25) gives 17.5 to 23.2% at slow with a sigma of 1.32%, and -15.4 to -12.3% at fast with a sigma of 0.72%, because the renumbered devices draw other samples.
 
 The nominal +20.7% at slow is made of 1/R (+18.1%), the cold lift of gm1·R (+1.2%) and the follower's body effect and the remaining terms (+0.9%). The 24 short segments take 3 points off 1/R.
 
@@ -148,17 +148,108 @@ Nothing cancels the cold lift of gm1·R. It is 1.2 points of the 4.3 points of m
 Saturation margins
 ------------------
 
-``make margins`` runs benches/margins.sp on the schematic at the three corners and the 24 crossings (run ``build/margins``). It starts the generator from a 1 us ramp with every output held at 0.9 V and prints Vds - Vdsat of the core, bias and unit devices at 30 us. For a pfet it is Vsd - |Vdsat|.
+``make margins`` runs benches/margins.sp on the schematic at the three corners and the 24 crossings (run ``build/margins``). It starts the generator from a 1 us ramp with every output held at 0.9 V and prints Vds - Vdsat of the core, bias and unit devices at 30 us. For a pfet it is Vsd - ``|Vdsat|``. The table gives the margin in mV, from the run of 2026-12-25.
 
 .. list-table::
    :header-rows: 1
+
+   * - Device
+     - tt
+     - slow
+     - fast
+     - Least at the crossings
+   * - M1
+     - 76
+     - 70
+     - 74
+     - 47 (ff, 1.62 V, -40 C, high R)
+   * - M1C
+     - 387
+     - 492
+     - 307
+     - 258 (ff, 1.98 V, 85 C, low R)
+   * - M2
+     - 84
+     - 90
+     - 72
+     - 60 (ff, 1.62 V, -40 C, high R)
+   * - M2C
+     - 348
+     - 93
+     - 615
+     - 53 (ss, 1.62 V, 85 C, low R)
+   * - MDR
+     - 608
+     - 686
+     - 538
+     - 538 (ff, 1.62 V, 85 C, high R)
+   * - sink unit
+     - 77
+     - 70
+     - 75
+     - 48 (ff, 1.62 V, -40 C, high R)
+   * - sink cascode
+     - 515
+     - 584
+     - 474
+     - 313 (ss, 1.98 V, 85 C, low R)
+   * - M3
+     - 454
+     - 229
+     - 678
+     - 227 (sf, 1.62 V, -40 C)
+   * - M3C
+     - 361
+     - 401
+     - 336
+     - 177 (fs, 1.62 V, 85 C)
+   * - M4
+     - 454
+     - 229
+     - 677
+     - 228 (sf, 1.62 V, -40 C)
+   * - M4C
+     - 420
+     - 795
+     - 66
+     - 39 (fs, 1.98 V, 85 C)
+   * - M5
+     - 342
+     - 133
+     - 556
+     - 111 (ss, 1.62 V, 85 C, low R)
+   * - M5C
+     - 162
+     - 236
+     - 122
+     - -143 (ss, 1.62 V, 85 C, low R)
+   * - M6
+     - 343
+     - 134
+     - 557
+     - 133 (ss, 1.62 V, 85 C, low R)
+   * - M6C
+     - 207
+     - 249
+     - 194
+     - -57 (ss, 1.62 V, 85 C, low R)
+   * - source unit
+     - 448
+     - 224
+     - 671
+     - 224 (sf, 1.62 V, -40 C)
+   * - source cascode
+     - 234
+     - 309
+     - 170
+     - 92 (fs, 1.62 V, 85 C)
 
 At the three corners every device keeps 66 mV or more. At the crossings the tightest nfets are M1 and the sink units at ff, 1.62 V, -40 C with high R (47 mV). M4C keeps 39 mV at fs, 1.98 V, 85 C.
 
 Hot cascodes
 ~~~~~~~~~~~~
 
-The bias branches' pfet cascodes M5C and M6C leave saturation at 85 C with low R or with fs, where the core current is highest and |Vtp| lowest. The cases below 25 mV are these.
+The bias branches' pfet cascodes M5C and M6C leave saturation at 85 C with low R or with fs, where the core current is highest and ``|Vtp|`` lowest. The cases below 25 mV are these.
 
 * - Device
      - tt (mV)
@@ -280,7 +371,7 @@ The sensor needs both VBN and VCN. After a supply dip, VBN keeps its charge on t
 
 Under power-down, two inverters buffer PD, nfet clamps pull VBN, VCN and VCR to VSS, a pfet clamp pulls VBP to VDD, the leaker's switch opens and SU is clamped low.
 
-The transient benches give the figures below on the schematic (run ``build/schematic``, ``signoff sim signoff/sugarbias.toml ... --corner tt,slow,fast --schematic``). The figures on the extracted cells are in the comparison table further down.
+The transient benches give the figures below on the schematic (run ``build/schematic``, ``signoff sim signoff/sugarbias.toml ... --corner tt,slow,fast --schematic``). The figures on the extracted top are in the comparison table further down.
 
 .. list-table::
    :header-rows: 1
@@ -293,7 +384,7 @@ The transient benches give the figures below on the schematic (run ``build/schem
      - 1.69
      - 2.48
      - 1.24
-   * - VBP past VDD - |Vtp| after the ramp (us)
+   * - VBP past VDD - ``|Vtp|`` after the ramp (us)
      - 2.43
      - 3.19
      - 2.00
@@ -355,7 +446,7 @@ Stability
      - 0.623, at DC
      - 69.5
 
-With 2 pF and 30 pF the only zero-phase point besides DC is the -360 degree crossing at 30 to 40 MHz, where |T| is about 0.01. With 30 pF, |T| peaks at about 0.8 near 1 MHz at a phase of about -35 degrees. A closed-loop transient at tt with a current kick into VBN settled with 49 pF and 62 pF and oscillated with 75 pF and 99 pF, which agrees with the 68 pF of the loop run.
+With 2 pF and 30 pF the only zero-phase point besides DC is the -360 degree crossing at 30 to 40 MHz, where ``|T|`` is about 0.01. With 30 pF, ``|T|`` peaks at about 0.8 near 1 MHz at a phase of about -35 degrees. A closed-loop transient at tt with a current kick into VBN settled with 49 pF and 62 pF and oscillated with 75 pF and 99 pF, which agrees with the 68 pF of the loop run.
 
 The shunt bench runs with 2 pF across R for its locked rows and with 30 pF for the own rows shunt_30p_settle and shunt_30p_ripple.
 
@@ -391,8 +482,14 @@ Each cell is drawn by one Magic Tcl script under layout/ from the kit's device g
      - 1149
      - no violation
      - 30 devices and 11 ports match
+   * - sugarbias (top)
+     - 24700
+     - 40000
+     - 3012
+     - no violation
+     - 140 devices and 19 ports match
 
-The figures come from the sign-off runs of signoff/sugarbias_core.toml, signoff/sugarbias_sinks.toml and signoff/sugarbias_sources.toml made by ``.ci/run`` on 2026-12-25, which also check DRC with the kit's KLayout deck and Magic's full rules (antenna rules are not run). Each cell's configuration carries one more row on the block alone: the core's supply current after a 1 us ramp (33.1 to 35.7 uA, limit 20 to 70 uA) and each bank's largest copy error against its reference current (sinks 0.099%, sources 0.28%, limit 2%). The sink bank's configuration plants a layout fault in which one unit half of output 3 lands on the inner net of output 4, and the core's one in which the start-up sensor's gate lands on the VBP track. LVS catches both.
+The figures come from the sign-off runs of signoff/sugarbias_core.toml, signoff/sugarbias_sinks.toml, signoff/sugarbias_sources.toml and signoff/sugarbias_top.toml made by ``.ci/run`` on 2026-12-25, which also check DRC with the kit's KLayout deck and Magic's full rules (antenna rules are not run). Each cell's configuration carries one more row on the block alone: the core's supply current after a 1 us ramp (33.1 to 35.7 uA, limit 20 to 70 uA), the same figure for the whole top (33.1 to 35.7 uA) and each bank's largest copy error against its reference current (sinks 0.099%, sources 0.28%, limit 2%). The sink bank's configuration plants a layout fault in which one unit half of output 3 lands on the inner net of output 4, and the core's one in which the start-up sensor's gate lands on the VBP track. LVS catches both. The models configuration plants two faults in the layout scripts that only simulation can catch, because it runs no LVS: the start-up injector's drain on the VBN track in place of VBP, which never starts the core (supply_change 100%), and a missing via1 on one drain strip of source 5, which takes 10% off that output and moves model.error to 9.8% at tt against 3% (sign-off run of 2026-12-25).
 
 .. image:: layout/sugarbias_core.png
    :alt: sugarbias_core layout
@@ -407,10 +504,37 @@ The core's nine pfets of W 111 um (M3, M4, M5, M6 and the two dummies) form a 3 
 
 Each bank has two unit rows and a cascode row. The two halves of every output lie point-symmetrically about the bank's centre, dummies close every row, and the cascodes have a row of their own.
 
+The top script (layout/sugarbias.tcl) reads each cell from its own build folder and renames the devices that Magic generated for it at once, because the three builds name their generated devices independently and one name could otherwise stand for two different devices. The core is placed in the middle, the sink bank below its right half, flipped so that its outputs face the bottom edge, and the source bank above the core, flipped so that its outputs face the top edge. VBN, VCN and VBP run on metal4 with a width of 0.4 um and cross only the supply trunks, which are 2 um of metal3 below (VSS) and above (VDD) the core. The sink bank's VCN pin lies on its output edge, so VCN runs under the bank and up its left side, about 58 um in all. The top measures 175.2 by 141.0 um (24,700 um², budget 40,000 um²). Its own configuration, signoff/sugarbias_top.toml, holds the area and the supply current of the whole generator after a 1 us ramp (limit 20 to 70 uA).
+
+.. image:: layout/sugarbias.png
+   :alt: sugarbias top layout
+
+Extraction of the top gives the bias nets the capacitances below (``signoff extract signoff/sugarbias_top.toml``). The routes add only a few femtofarads to what the three cells carry already, against the 30 fF that each of them was given as an estimate before the top was drawn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total (fF)
+     - To VSS (fF)
+     - Added by the top's routes (fF)
+   * - VBN
+     - 163.6
+     - 115.3
+     - 2.8
+   * - VCN
+     - 119.4
+     - 40.6
+     - 5.3
+   * - VBP
+     - 741.1
+     - 23.1
+     - 7.4
+
 Schematic and extracted figures
 -------------------------------
 
-Every row of the sign-off is given below with its worst figure and where it occurs, from the schematic (run ``build/schematic``, ``signoff sim signoff/sugarbias.toml ... --corner tt,slow,fast --schematic``) and from the extracted core and banks (the sign-off run of ``.ci/run`` in a clean clone on 2026-12-25). Each figure is judged at the corners that its row names.
+Every row of the sign-off is given below with its worst figure and where it occurs, from the schematic (run ``build/schematic``, ``signoff sim signoff/sugarbias.toml ... --corner tt,slow,fast --schematic``, and run ``build/schematic_model`` for model_match) and from the extracted top (the sign-off run of ``.ci/run`` in a clean clone on 2026-12-25). The table of the sign-off marks every row "on the schematic" because the benches drive PD from a kit standard cell that has no layout, but the generator itself is the extracted top in every run of the second column. Each figure is judged at the corners that its row names.
 
 .. list-table::
    :header-rows: 1
@@ -430,67 +554,67 @@ Every row of the sign-off is given below with its worst figure and where it occu
    * - sink_mismatch_0
      - at most 1 %
      - 0.479, slow (sigma of 40)
-     - 0.413, slow (sigma of 40)
+     - 0.427, slow (sigma of 40)
    * - sink_mismatch_1
      - at most 1 %
      - 0.444, slow (sigma of 40)
-     - 0.462, slow (sigma of 40)
+     - 0.412, slow (sigma of 40)
    * - sink_mismatch_2
      - at most 1 %
      - 0.38, slow (sigma of 40)
-     - 0.486, slow (sigma of 40)
+     - 0.39, slow (sigma of 40)
    * - sink_mismatch_3
      - at most 1 %
      - 0.382, slow (sigma of 40)
-     - 0.455, slow (sigma of 40)
+     - 0.451, slow (sigma of 40)
    * - sink_mismatch_4
      - at most 1 %
      - 0.347, slow (sigma of 40)
-     - 0.451, slow (sigma of 40)
+     - 0.382, slow (sigma of 40)
    * - sink_mismatch_5
      - at most 1 %
      - 0.43, slow (sigma of 40)
-     - 0.395, slow (sigma of 40)
+     - 0.304, slow (sigma of 40)
    * - sink_mismatch_6
      - at most 1 %
      - 0.391, slow (sigma of 40)
-     - 0.429, slow (sigma of 40)
+     - 0.516, slow (sigma of 40)
    * - sink_mismatch_7
      - at most 1 %
      - 0.37, slow (sigma of 40)
-     - 0.425, slow (sigma of 40)
+     - 0.402, slow (sigma of 40)
    * - source_mismatch_0
      - at most 1 %
      - 0.816, slow (sigma of 40)
-     - 0.565, slow (sigma of 40)
+     - 0.635, slow (sigma of 40)
    * - source_mismatch_1
      - at most 1 %
      - 0.594, slow (sigma of 40)
-     - 0.522, slow (sigma of 40)
+     - 0.592, slow (sigma of 40)
    * - source_mismatch_2
      - at most 1 %
      - 0.765, slow (sigma of 40)
-     - 0.738, slow (sigma of 40)
+     - 0.599, slow (sigma of 40)
    * - source_mismatch_3
      - at most 1 %
      - 0.559, slow (sigma of 40)
-     - 0.662, slow (sigma of 40)
+     - 0.653, slow (sigma of 40)
    * - source_mismatch_4
      - at most 1 %
      - 0.549, slow (sigma of 40)
-     - 0.614, slow (sigma of 40)
+     - 0.657, slow (sigma of 40)
    * - source_mismatch_5
      - at most 1 %
      - 0.45, slow (sigma of 40)
-     - 0.84, slow (sigma of 40)
+     - 0.487, slow (sigma of 40)
    * - source_mismatch_6
      - at most 1 %
      - 0.822, slow (sigma of 40)
-     - 0.847, slow (sigma of 40)
+     - 0.623, slow (sigma of 40)
    * - source_mismatch_7
      - at most 1 %
      - 0.665, slow (sigma of 40)
-     - 0.639, slow (sigma of 40)
+     - 0.609, slow (sigma of 40)
    * - supply_change
      - at most 2 %
      - 0.247, slow
@@ -533,12 +657,12 @@ Every row of the sign-off is given below with its worst figure and where it occu
      - 0.0533, fast at 85 C
    * - model_match
      - at most 3 %
-     - not measured
-     - not measured
+     - 0.187, fast
+     - 0.187, fast
    * - gm_track_mismatch
      - -25 to 25 %
      - 22.62, slow (sample 36)
-     - 23.71, slow (sample 12)
+     - 23.19, slow (sample 18)
    * - brownout_settle
      - at most 10 us
      - 1.74, slow
@@ -546,19 +670,19 @@ Every row of the sign-off is given below with its worst figure and where it occu
    * - su_high_ramp
      - at most 0.3 V
      - 0.0263, slow
-     - 0.0115, slow
+     - 0.0125, slow
    * - su_low_ramp
      - at most 0.3 V
      - 0.0224, slow
-     - 0.00572, slow
+     - 0.00578, slow
    * - su_high_release
      - at most 0.3 V
      - 0.0389, tt
-     - 0.0259, tt
+     - 0.0256, tt
    * - su_low_release
      - at most 0.3 V
      - 0.0629, fast
-     - 0.0716, fast
+     - 0.0715, fast
    * - shunt_30p_settle
      - at most 10 us
      - 3.84, slow
@@ -576,12 +700,12 @@ Every row of the sign-off is given below with its worst figure and where it occu
      - 14.6, fast (make margins)
      - not measured
 
-The extraction adds 1655 fF of wiring to the core, 195 fF to the sink bank and 1149 fF to the source bank. It slows the start-up and settling figures by 6 to 10%, and it leaves the DC figures within 1%. The mismatch rows differ between the two runs mostly because the extracted devices are numbered afresh and draw other samples. The worst gm sample at slow moves from 22.6% to 23.7% for the same reason (sigma 1.08% on the schematic, 1.24% extracted, mean 20.6% and 20.5%). The start-up path current reads a device current inside the core, so it has no extracted figure. Its schematic figure is from ``make margins``.
+The extraction of the top holds 3012 fF of wiring, of which the core carries 1655 fF, the sink bank 195 fF and the source bank 1149 fF, against 2999 fF for the three cells extracted alone. It slows the start-up and settling figures by 6 to 10%, and it leaves the DC figures within 1%. The mismatch rows differ between the two runs mostly because the extracted devices are numbered afresh and draw other samples. The worst gm sample at slow moves from 22.6% to 23.2% for the same reason (sigma 1.08% on the schematic, 1.32% extracted, mean 20.6% and 20.2%). The start-up path current reads a device current inside the core, so it has no extracted figure. Its schematic figure is from ``make margins``.
 
 Crossings
 ---------
 
-``make crossings`` runs op, supply_current, vdd_sweep, compliance, ramp_1us, pd_release, brownout and shunt once at each of the 24 crossings of process, supply, temperature and resistor corner, on the extracted cells (run ``build/crossings``).
+``make crossings`` runs op, supply_current, vdd_sweep, compliance, ramp_1us, pd_release, brownout and shunt once at each of the 24 crossings of process, supply, temperature and resistor corner, on the extracted top (run ``build/crossings`` of 2026-12-25, 12 minutes on two jobs).
 
 .. list-table::
    :header-rows: 1
@@ -599,138 +723,138 @@ Crossings
      - 0.051, 0.0021
      - 2.72, 2.76, 1.91, 2.76, 4.09
      - 35.7
-     - 0.023, 0.060
+     - 0.022, 0.060
    * - ss, 1.62 V, -40 C, high R
      - 6.56 to 6.65
      - 0.369
      - 0.077, 0.0017
-     - 2.80, 2.76, 2.04, 2.81, 4.54
+     - 2.80, 2.76, 2.03, 2.81, 4.54
      - 22.9
-     - 0.021, 0.060
+     - 0.020, 0.060
    * - ss, 1.62 V, 85 C, low R
      - 16.64 to 16.72
      - 0.072
      - 0.251, 0.0049
-     - 3.03, 3.12, 1.45, 3.11, 4.52
+     - 3.03, 3.11, 1.46, 3.11, 4.52
      - 58.3
      - 0.035, 0.058
    * - ss, 1.62 V, 85 C, high R
      - 9.95 to 9.99
      - 0.176
      - 0.052, 0.0045
-     - 3.06, 3.07, 1.31, 3.07, 4.92
+     - 3.06, 3.06, 1.34, 3.06, 4.92
      - 34.8
-     - 0.034, 0.058
+     - 0.033, 0.058
    * - ss, 1.98 V, -40 C, low R
      - 10.23 to 10.25
      - 0.247
-     - 0.051, 0.0009
-     - 1.42, 1.51, 1.08, 1.51, 3.05
+     - 0.051, 0.00086
+     - 1.42, 1.51, 1.08, 1.51, 3.04
      - 35.8
-     - 0.035, 0.076
+     - 0.033, 0.076
    * - ss, 1.98 V, -40 C, high R
      - 6.57 to 6.63
      - 0.369
-     - 0.076, 0.0008
-     - 1.47, 1.51, 1.13, 1.51, 3.56
+     - 0.076, 0.00083
+     - 1.47, 1.51, 1.13, 1.51, 3.55
      - 23.0
-     - 0.030, 0.076
+     - 0.029, 0.076
    * - ss, 1.98 V, 85 C, low R
      - 16.63 to 16.73
      - 0.072
      - 0.254, 0.0014
-     - 1.77, 1.91, 1.39, 1.91, 3.50
+     - 1.77, 1.91, 1.40, 1.91, 3.50
      - 58.5
      - 0.034, 0.072
    * - ss, 1.98 V, 85 C, high R
      - 9.95 to 9.97
      - 0.176
      - 0.052, 0.0013
-     - 1.80, 1.90, 1.17, 1.90, 3.98
+     - 1.80, 1.90, 1.20, 1.90, 3.98
      - 34.8
      - 0.030, 0.072
    * - ff, 1.62 V, -40 C, low R
      - 9.73 to 10.00
      - 0.240
-     - 0.060, 0.0020
+     - 0.060, 0.002
      - 2.16, 2.17, 1.62, 2.17, 3.54
      - 34.0
-     - 0.000, 0.058
+     - 0.000, 0.057
    * - ff, 1.62 V, -40 C, high R
      - 6.29 to 6.52
      - 0.353
      - 0.090, 0.0017
-     - 2.25, 2.18, 1.70, 2.25, 4.04
+     - 2.25, 2.17, 1.70, 2.25, 4.04
      - 22.0
      - 0.000, 0.057
    * - ff, 1.62 V, 85 C, low R
      - 15.68 to 15.86
      - 0.071
      - 0.162, 0.0065
-     - 2.30, 2.37, 1.50, 2.37, 3.85
+     - 2.30, 2.37, 1.50, 2.37, 3.84
      - 54.8
      - 0.025, 0.056
    * - ff, 1.62 V, 85 C, high R
      - 9.45 to 9.65
      - 0.166
      - 0.055, 0.0067
-     - 2.34, 2.34, 1.48, 2.35, 4.27
+     - 2.35, 2.34, 1.51, 2.35, 4.26
      - 33.0
-     - 0.023, 0.056
+     - 0.022, 0.056
    * - ff, 1.98 V, -40 C, low R
      - 9.73 to 9.97
      - 0.240
-     - 0.060, 0.0009
-     - 1.12, 1.21, 0.89, 1.21, 2.81
+     - 0.060, 0.00087
+     - 1.12, 1.21, 0.89, 1.20, 2.81
      - 34.0
-     - 0.008, 0.073
+     - 0.006, 0.073
    * - ff, 1.98 V, -40 C, high R
      - 6.29 to 6.50
      - 0.353
-     - 0.090, 0.0008
-     - 1.16, 1.21, 0.92, 1.21, 3.35
+     - 0.090, 0.00085
+     - 1.16, 1.21, 0.93, 1.21, 3.35
      - 22.0
-     - 0.004, 0.073
+     - 0.003, 0.073
    * - ff, 1.98 V, 85 C, low R
      - 15.68 to 15.85
      - 0.071
      - 0.163, 0.0015
-     - 1.36, 1.50, 1.41, 1.50, 3.15
+     - 1.36, 1.50, 1.42, 1.50, 3.15
      - 54.9
-     - 0.017, 0.072
+     - 0.018, 0.072
    * - ff, 1.98 V, 85 C, high R
      - 9.46 to 9.63
      - 0.166
      - 0.055, 0.0013
-     - 1.39, 1.49, 1.22, 1.49, 3.67
+     - 1.39, 1.49, 1.24, 1.49, 3.66
      - 33.1
-     - 0.014, 0.072
+     - 0.015, 0.072
    * - sf, 1.62 V, -40 C
      - 7.74 to 7.79
      - 0.285
-     - 0.072, 0.0020
-     - 2.70, 2.64, 2.03, 2.70, 4.23
+     - 0.072, 0.002
+     - 2.70, 2.64, 2.04, 2.70, 4.23
      - 27.2
      - 0.000, 0.056
    * - sf, 1.62 V, 85 C
      - 11.98 to 12.09
      - 0.109
      - 0.067, 0.0031
-     - 2.82, 2.82, 1.94, 2.82, 4.48
+     - 2.82, 2.82, 1.95, 2.82, 4.48
      - 42.2
      - 0.000, 0.056
    * - sf, 1.98 V, -40 C
      - 7.72 to 7.79
      - 0.285
-     - 0.071, 0.0008
-     - 1.37, 1.41, 1.08, 1.41, 3.23
+     - 0.071, 0.00084
+     - 1.37, 1.41, 1.09, 1.41, 3.23
      - 27.2
      - 0.000, 0.074
    * - sf, 1.98 V, 85 C
      - 11.97 to 12.10
      - 0.109
      - 0.067, 0.0013
-     - 1.64, 1.72, 1.13, 1.73, 3.60
+     - 1.64, 1.72, 1.14, 1.72, 3.59
      - 42.3
      - 0.000, 0.070
    * - fs, 1.62 V, -40 C
@@ -739,18 +863,18 @@ Crossings
      - 0.067, 0.0017
      - 2.27, 2.29, 1.63, 2.29, 3.88
      - 27.4
-     - 0.047, 0.060
+     - 0.046, 0.060
    * - fs, 1.62 V, 85 C
      - 12.21 to 12.53
      - 0.139
-     - 0.070, 0.0106
-     - 2.48, 2.55, 0.76, 2.55, 4.25
+     - 0.070, 0.011
+     - 2.48, 2.55, 0.77, 2.55, 4.25
      - 42.7
      - 0.066, 0.058
    * - fs, 1.98 V, -40 C
      - 7.86 to 8.22
      - 0.332
-     - 0.067, 0.0009
+     - 0.067, 0.00085
      - 1.21, 1.30, 0.93, 1.30, 3.15
      - 27.5
      - 0.052, 0.075
@@ -758,8 +882,8 @@ Crossings
      - 12.21 to 12.52
      - 0.139
      - 0.070, 0.0017
-     - 1.48, 1.62, 0.93, 1.62, 3.52
+     - 1.48, 1.62, 0.96, 1.62, 3.52
      - 42.7
      - 0.056, 0.074
 
-Every row that the sign-off runs at the crossings holds there. The ripple is 9.2e-5% at most, with 2 pF and with 30 pF across R, and the powered-down supply current 0.053 uA at most. The output current moves from 6.3 uA (ss, 1.62 V, -40 C, high R) to 16.7 uA (ss, 1.98 V, 85 C, low R), which is the constant-gm behaviour, since the output current row holds at typical only. The hot crossings with low R, where M5C is out of saturation, give the largest sink compliance figure (0.25% at ss, 1.62 V and 1.98 V, 85 C, low R) and a supply change of 0.07%, against 2% for both. The start-up path current cannot be read on the extracted core, so that row gives no value here, as at the corners.
+Every row that the sign-off runs at the crossings holds there. The ripple is 9.2e-5% at most, with 2 pF and with 30 pF across R, and the powered-down supply current 0.053 uA at most. The output current moves from 6.3 uA (ss, 1.62 V, -40 C, high R) to 16.7 uA (ss, 1.98 V, 85 C, low R), which is the constant-gm behaviour, since the output current row holds at typical only. The hot crossings with low R, where M5C is out of saturation, give the largest sink compliance figure (0.25% at ss, 1.62 V and 1.98 V, 85 C, low R) and a supply change of 0.07%, against 2% for both. The start-up path current cannot be read on the extracted generator, so that row gives no value here, as at the corners. The same run on the three extracted cells with estimated routes between them gave the same currents to 0.01 uA and settling times within 0.03 us of these.

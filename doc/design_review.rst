@@ -17,8 +17,8 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - op prints Vds - Vdsat of every core, bias and unit device; iout_typ; supply_change
    * - A dominant-pole MOS capacitor on VBP with a weak injector cannot settle in time. At slow, after PD release or a 1 us ramp, 25 to 55 pF and 2 to 3 uA give 7 to 20 us against 10 us.
      - blocking
-     - No compensation capacitor is placed, because the bank gates already put the VBP pole below 1/(R·2 pF). The injector is sized to pull VBP down by more than |Vtp| within about 1 us at slow.
-     - ramp_1us, pd_release and shunt, which print when VBP crosses VDD - |Vtp| and the peak output current
+     - No compensation capacitor is placed, because the bank gates already put the VBP pole below 1/(R·2 pF). The injector is sized to pull VBP down by more than ``|Vtp|`` within about 1 us at slow.
+     - ramp_1us, pd_release and shunt, which print when VBP crosses VDD - ``|Vtp|`` and the peak output current
    * - A longer M2 does not hold the supply row, because the long nfet bins are DIBL-limited (Early voltage 20 to 33 V at any length). At slow, Vds(M2) moves 0.36 V and the outputs 1.6 to 2.2%.
      - serious
      - M2 has its own cascode M2C on the bias VCR, which holds Vds(M2) near 0.2 V at every supply.
@@ -27,7 +27,7 @@ The plan was reviewed before any design work by reviewers who had no part in it 
      - serious
      - The pfet unit is 198 um² (two halves of 45 um by 2.2 um), and the nfet unit 54 um².
      - source_mismatch and sink_mismatch rows, 40 samples at every corner
-   * - A wide-swing VCP of 0.15 V starves the pfet units at slow, where |Vtp| of 1.18 V plus the cascodes' body effect leaves them at the knee.
+   * - A wide-swing VCP of 0.15 V starves the pfet units at slow, where ``|Vtp|`` of 1.18 V plus the cascodes' body effect leaves them at the knee.
      - minor
      - The pfet cascodes are gated at VSS. Every pfet unit then sees the same Vsd at any supply, and no VCP generator is needed.
      - op prints Vsd - Vdsat of M3, M4 and source 0; source_compliance
@@ -75,7 +75,7 @@ The first cut was simulated on its schematic beyond its own benches: 30 crossing
      - Test or run
    * - 9
      - The gm row is missed at slow once mismatch is counted: 18.9 to 27.1% over 40 samples, sigma 1.8%, 6 samples above 25%. M3 and M4 gave 1.6% of that sigma.
-     - The core pfet mirror (M3, M4 and their copies M5, M6) was made two halves of W 111 um and L 5 um each, 4.4 times the area of a source unit, with two pfet dummies. The resistor became 24 short segments, which cuts its corner spread. At slow the 40 samples now give 18.2 to 22.6%, sigma 1.08%, on the schematic (run ``build/schematic``), and 18.3 to 23.7%, sigma 1.24%, on the extracted cells (sign-off run of 2026-12-25).
+     - The core pfet mirror (M3, M4 and their copies M5, M6) was made two halves of W 111 um and L 5 um each, 4.4 times the area of a source unit, with two pfet dummies. The resistor became 24 short segments, which cuts its corner spread. At slow the 40 samples now give 18.2 to 22.6%, sigma 1.08%, on the schematic (run ``build/schematic``), and 17.5 to 23.2%, sigma 1.32%, on the extracted top (sign-off run of 2026-12-25).
      - own row gm_track_mismatch, every one of 40 samples at slow and fast
    * - 10
      - After a 5 us dip to 0.85 V the start-up stays almost off, because VBN keeps its charge and the sensor on VBN holds the injector off. The outputs took 10.1 us at slow.

@@ -36,7 +36,7 @@ The op bench first printed a negative Vds - Vdsat for every pfet. The bench read
 Start-up overshoot
 ------------------
 
-The first injector (W 2 um, L 0.5 um) pulled VBP down to about 0.37 V before the sensor turned it off, so every output peaked at 120 to 330 uA during start-up and the supply saw a spike of several milliamperes. The injector was made W 0.5 um and L 2 um. The peak output current is now 24 to 39 uA, and VBP still passes VDD - |Vtp| within 0.65 us of power-down release at slow.
+The first injector (W 2 um, L 0.5 um) pulled VBP down to about 0.37 V before the sensor turned it off, so every output peaked at 120 to 330 uA during start-up and the supply saw a spike of several milliamperes. The injector was made W 0.5 um and L 2 um. The peak output current is now 24 to 39 uA, and VBP still passes VDD - ``|Vtp|`` within 0.65 us of power-down release at slow.
 
 Kick capacitor alone after a supply dip
 ---------------------------------------
@@ -56,7 +56,7 @@ Two net labels with the same name at the same point made xschem exit with status
 Pfet cascodes hot with low resistance
 -------------------------------------
 
-The bias branches' pfet cascodes are gated at VSS like the output cascodes. At 85 C with the low resistor corner the core current rises to about 16 uA, VCN and VCR rise and |Vtp| falls, so M5C and M6C leave saturation. Smaller cascodes (M5C W 12.5 um, M6C W 6 um) raise their Vsg and reduce the loss but do not remove it at every crossing, and lowering VCN further would take M1's margin at ff, -40 C and high resistance below 50 mV. The case is listed in the design notes with its effect on the outputs.
+The bias branches' pfet cascodes are gated at VSS like the output cascodes. At 85 C with the low resistor corner the core current rises to about 16 uA, VCN and VCR rise and ``|Vtp|`` falls, so M5C and M6C leave saturation. Smaller cascodes (M5C W 12.5 um, M6C W 6 um) raise their Vsg and reduce the loss but do not remove it at every crossing, and lowering VCN further would take M1's margin at ff, -40 C and high resistance below 50 mV. The case is listed in the design notes with its effect on the outputs.
 
 Start-up capacitor to VDD
 -------------------------
@@ -72,3 +72,18 @@ Stretch row on the pending list
 -------------------------------
 
 The first clean-clone run failed on the pending row for startup_idle, because signoff only notes a stretch row that gives no value, and a pending row under which nothing fails must be removed. The item stands under a plain key of the project's own.
+
+Start-up node renamed by the extracted top
+------------------------------------------
+
+Once the top was drawn and listed, ramp_1us stopped with "waves.txt has no column v(xdut.xcore.su)". The top is extracted flat, so the core's node is the net xcore_su of the generator, and signoff writes the probe as v(xdut.xcore_su). The post now reads that column as the start-up node, and refuses a waves file that gives both names.
+
+Parameter file refused by Icarus 12
+-----------------------------------
+
+The model read its parameter file with $fgets into a string, which Icarus 13 accepts and Icarus 12, the version that Debian installs, refuses ("$fgets's first argument must be a reg"). Each line is now read into a vector and converted to a string, and the model and its testbench run in both versions.
+
+Analog configuration of the top with one row
+--------------------------------------------
+
+The first configuration of the drawn top held only its area row, and signoff stopped with "no binding row is measured by a bench". The supply current of the whole generator after a 1 us ramp was added as its second row, as the core's configuration has, which also shows that the drawn top starts at every corner.

@@ -18,15 +18,15 @@ sugarbias is a constant-gm bias generator for SKY130. A beta-multiplier referenc
 
 ## Results
 
-Sign-off figures from the run of `.ci/run` (which calls `make check`) in a clean clone on 2026-12-25, over the tt, slow (ss, 1.62 V, -40 C, low R) and fast (ff, 1.98 V, 85 C, high R) corners. The core, the sink bank and the source bank are drawn, and every figure below is from their extractions (capacitance only), with estimated loads of 30 fF on the routes of the top between them. Only the start-up path current is from the schematic, because it is a device current inside the core. The verdict of `signoff/sugarbias.toml` is SIGNOFF OPEN: everything that fails is on the pending list. The three drawn cells each give SIGNOFF PASS.
+Sign-off figures from the run of `.ci/run` (which calls `make check`) in a clean clone on 2026-12-25, which took 431 s on eight cores, over the tt, slow (ss, 1.62 V, -40 C, low R) and fast (ff, 1.98 V, 85 C, high R) corners. The whole generator is drawn, and every figure below is from one extraction of the drawn top (capacitance only). The start-up path current is from the schematic, because it is a device current inside the core, and the model row compares the real-number model with the extracted top. Every configuration in `signoff/` gives SIGNOFF PASS: `sugarbias` (the specification's rows), `sugarbias_top` (the drawn top), and `sugarbias_core`, `sugarbias_sinks` and `sugarbias_sources` (the drawn cells).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Output current of every output, held at 0.9 V | 9.2 to 10.8 uA | 10.234 uA | tt | met, extracted |
 | gm of the test device against its typical value | -25 to 25 % | 20.67 % | slow | met, extracted |
-| gm with mismatch, every one of 40 samples (own row) | -25 to 25 % | 23.71 % | slow | met, extracted |
-| Sink mismatch, worst of eight outputs (40 samples) | 1.0 % | 0.486 % | slow | met, extracted |
-| Source mismatch, worst of eight outputs (40 samples) | 1.0 % | 0.847 % | slow | met, extracted |
+| gm with mismatch, every one of 40 samples (own row) | -25 to 25 % | 23.19 % | slow | met, extracted |
+| Sink mismatch, worst of eight outputs (40 samples) | 1.0 % | 0.516 % | slow | met, extracted |
+| Source mismatch, worst of eight outputs (40 samples) | 1.0 % | 0.657 % | slow | met, extracted |
 | Output change over 1.62 to 1.98 V | 2 % | 0.247 % | slow | met, extracted |
 | Sink compliance, 0.5 to 1.3 V | 2 % | 0.051 % | slow | met, extracted |
 | Source compliance, 0.3 to 1.0 V | 2 % | 0.0021 % | slow | met, extracted |
@@ -38,8 +38,8 @@ Sign-off figures from the run of `.ci/run` (which calls `make check`) in a clean
 | Settling and ripple with 30 pF across the resistor (own rows) | 10 us, 1 % | 4.09 us, 4.6e-5 % | slow | met, extracted |
 | Supply current, outputs excluded | 70 uA | 35.3 uA | tt | met, extracted |
 | Supply current under power-down, 85 C | 1 uA | 0.053 uA | fast | met, extracted |
-| Model against transistors, output current | 3 % | | | not built |
-| Start-up path current once running (stretch) | 100 nA | 14.6 nA | fast | schematic only (`make margins`); not measurable on the extracted core |
+| Model against transistors, output current | 3 % | 0.187 % | fast | met, model against extracted |
+| Start-up path current once running (stretch) | 100 nA | 14.6 nA | fast | schematic only (`make margins`); not measurable on the extracted generator |
 | Restart after 10 us, 100 us or 1 ms without supply (own row) | 10 us | 2.67 us | slow | met, extracted |
 | Recovery from dips to 0.7, 0.85 and 1.0 V (own row) | 10 us | 1.91 us | slow | met, extracted |
 | Start-up node above VDD, 1 us ramp and PD release (own rows) | 0.3 V | 0.026 V | tt | met, extracted |
@@ -47,15 +47,16 @@ Sign-off figures from the run of `.ci/run` (which calls `make check`) in a clean
 
 | Drawn cell | Area | Budget | DRC | LVS |
 |---|---|---|---|---|
+| sugarbias (top) | 24700 um² | 40000 um² | no violation | match |
 | sugarbias_core | 11127 um² | 15000 um² | no violation | match |
 | sugarbias_sinks | 2027 um² | 8000 um² | no violation | match |
 | sugarbias_sources | 5359 um² | 8000 um² | no violation | match |
 
-Open items are listed in `signoff/pending`, which CI prints. The design notes give the schematic and extracted figures of every row side by side, the crossings, the margins and the loop gain.
+The planted faults are caught in the same run: the injector's drain on VBN (supply_change), a missing drain via in source 5 (model_match, 9.8 % against 3 %), a sink unit half on its neighbour's net (sink bank LVS) and the start-up sensor on VBP (core LVS). The only open item in `signoff/pending`, which CI prints, is the stretch row for the start-up path current, which no bench can read on the extracted generator. The datasheet (`doc/datasheet.rst`) gives the pins, the operating conditions, the typical curves and the real-number model. The design notes give the schematic and extracted figures of every row side by side, the crossings, the margins and the loop gain.
 
 ## Use
 
-The project needs the `signoff` command, which is installed on the machine and is the project's sign-off, together with ngspice, xschem, Magic, netgen, GNU make, Python 3 and the SKY130 PDK under `$PDK_ROOT`. KLayout's Python module (`$PYTHON_EXE`) is needed only for the layout pictures. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the `signoff` command, which is installed on the machine and is the project's sign-off, together with ngspice, xschem, Magic, netgen, Icarus Verilog (12 or 13), GNU make, Python 3 and the SKY130 PDK under `$PDK_ROOT`. `.ci/run` installs from Debian whichever of these tools is missing. KLayout's Python module (`$PYTHON_EXE`) is needed only for the layout pictures, and matplotlib (`python3 -m pip install matplotlib`) only for the plots. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ```
 make main      # netlists and draws the cells and runs the whole generator at typical, printing the sixteen output currents
@@ -67,11 +68,14 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make netlists`, `make layout` | the xschem netlists under build/netlist, and the GDS of every drawn cell under build/layout |
-| `make test`, `make signoff` | the unit tests, and signoff run on every configuration |
+| `make test`, `make signoff` | the unit tests and the model's testbench, and signoff run on every configuration |
+| `make model` | the model's testbench in Icarus, and the refusal of every malformed parameter file |
+| `make model-parameters` | the model's parameter files model/tt.par, slow.par and fast.par, from the model bench on the extracted top |
 | `make devices` | the device bench at tt, slow and fast, on the schematic |
 | `make margins` | Vds - Vdsat of the core, bias and unit devices and the start-up path current, on the schematic at the three corners and 24 crossings |
 | `make loop` | the core's loop gain by double injection, on the schematic at tt, slow and fast |
-| `make crossings` | the shortest bench of each block at the 24 crossings, on the extracted cells |
+| `make crossings` | the shortest bench of each block at the 24 crossings, on the extracted top |
+| `make plots` | the datasheet's plots under doc/plots, from runs of their own on the extracted top |
 | `make pictures` | the layout pictures under doc/layout, from the GDS |
 | `make clean` | removes build/ |
 
@@ -82,11 +86,12 @@ The generator has no clocked logic. PD is a static level buffered by two transis
 | Path | Contents |
 |---|---|
 | `xschem/` | the seven leaf cells as xschem schematics; `make_banks.py` writes the two bank schematics |
-| `spice/` | `sugarbias_core` and the top `sugarbias`, hand-written SPICE; the top keeps estimated route loads until it is drawn |
-| `layout/` | one Magic Tcl script for each drawn cell, and `render.py`, which draws the layout pictures |
-| `benches/` | the ngspice testbenches, the gm and loop commands, `transient.py`, which reads the benches' waveforms and prints their figures, and the configurations of the schematic-only and crossing runs |
+| `spice/` | `sugarbias_core` and the top `sugarbias`, hand-written SPICE |
+| `layout/` | one Magic Tcl script for each drawn cell and for the top, and `render.py`, which draws the layout pictures |
+| `model/` | the real-number SystemVerilog model and its parameter files for tt, slow and fast |
+| `benches/` | the ngspice testbenches, the gm, loop and model commands, `transient.py`, which reads the benches' waveforms and prints their figures, and the configurations of the schematic-only, crossing and plot runs |
 | `signoff/` | the sign-off configuration, the locked limits, one configuration for each drawn cell, and the pending list |
-| `tests/` | unit tests of the project's own measurements, their inputs and the planted faults |
-| `doc/` | datasheet, design notes, design review, design failures, and the layout pictures under `doc/layout` |
+| `tests/` | unit tests of the project's own measurements, the model's testbench, their inputs and the planted faults |
+| `doc/` | datasheet, design notes, design review, design failures, the plots under `doc/plots` with their generator `plots.py`, and the layout pictures under `doc/layout` |
 
 The top subcircuit's port order is `VDD VSS PD ISNK0 .. ISNK7 ISRC0 .. ISRC7`.
