@@ -27,7 +27,9 @@ netlists: $(NETLISTS)
 
 main: netlists layout
 	$(SIGNOFF) sim $(CONFIG) op --corner tt --samples 0
-	@grep -E '^iout' build/signoff/sugarbias.sim.op/spec/op/tt/run.log
+	@awk '/^iout =/ { n++; printf "%s%d = %s uA\n", n % 2 ? "ISNK" : "ISRC", (n - 1) / 2, $$3 } \
+	  END { if (n != 16) { print "the op bench printed " n + 0 " of 16 output currents"; exit 1 } }' \
+	  build/signoff/sugarbias.sim.op/spec/op/tt/post.log
 
 test:
 	$(PYTHON) -m unittest discover -s tests -v
