@@ -195,7 +195,7 @@ The sign-off run of ``.ci/run`` in a clean clone on 2026-12-25 (``make check``, 
      - fast
      - schematic (make margins)
 
-Over the 24 crossings of process, supply, temperature and resistor corner (``make crossings``, extracted top, run ``build/crossings``), every row that the run holds to the limits above is met. The worst figures there are a supply change of 0.37%, a sink compliance of 0.25%, settling of 3.11 us (4.92 us with 30 pF across R) and a supply current of 58.5 uA at ss, 1.98 V, 85 C, low R. The output current spans 6.3 to 16.7 uA over the crossings, as a constant-gm reference must, because its row holds at typical only. The gm of the test device stays within -13.8% and +20.8% there (``make plots``). The mismatch, restart, 1 ms ramp and model benches were not run at the crossings.
+Over the 24 crossings of process, supply, temperature and resistor corner (``make crossings``, extracted top, run ``build/crossings``), every row that the run holds to the limits above is met. The worst figures there are a supply change of 0.37%, a sink compliance of 0.25%, settling of 3.11 us (4.92 us with 30 pF across R) and a supply current of 58.5 uA at ss, 1.98 V, 85 C, low R. The output current spans 6.3 to 16.7 uA over the crossings, as a constant-gm reference must, because its row holds at typical only. The gm of the test device stays within -13.8% and +20.8% there (``make plots``). The restart bench gives 3.04 us at worst there and the 1 ms ramp 0 us everywhere (run ``build/crossings_long``), and the model agrees with the transistors within 0.19% at every crossing (run ``build/crossings_model``). The mismatch rows were not run at the crossings.
 
 Typical curves
 --------------

@@ -886,4 +886,4 @@ Crossings
      - 42.7
      - 0.056, 0.074
 
-Every row that the sign-off runs at the crossings holds there. The ripple is 9.2e-5% at most, with 2 pF and with 30 pF across R, and the powered-down supply current 0.053 uA at most. The output current moves from 6.3 uA (ss, 1.62 V, -40 C, high R) to 16.7 uA (ss, 1.98 V, 85 C, low R), which is the constant-gm behaviour, since the output current row holds at typical only. The hot crossings with low R, where M5C is out of saturation, give the largest sink compliance figure (0.25% at ss, 1.62 V and 1.98 V, 85 C, low R) and a supply change of 0.07%, against 2% for both. The start-up path current cannot be read on the extracted generator, so that row gives no value here, as at the corners. The same run on the three extracted cells with estimated routes between them gave the same currents to 0.01 uA and settling times within 0.03 us of these.
+Every row that the sign-off runs at the crossings holds there. The ripple is 9.2e-5% at most, with 2 pF and with 30 pF across R, and the powered-down supply current 0.053 uA at most. The output current moves from 6.3 uA (ss, 1.62 V, -40 C, high R) to 16.7 uA (ss, 1.98 V, 85 C, low R), which is the constant-gm behaviour, since the output current row holds at typical only. The hot crossings with low R, where M5C is out of saturation, give the largest sink compliance figure (0.25% at ss, 1.62 V and 1.98 V, 85 C, low R) and a supply change of 0.07%, against 2% for both. The start-up path current cannot be read on the extracted generator, so that row gives no value here, as at the corners. The same run on the three extracted cells with estimated routes between them gave the same currents to 0.01 uA and settling times within 0.03 us of these. The restart and ramp_1ms benches, run at the same crossings on the extracted top (run ``build/crossings_long``, 1.5 minutes on four jobs), give a restart of 3.04 us at worst (ss, 1.62 V, 85 C, high R) and 0 us after a 1 ms ramp at every crossing. The model bench there (run ``build/crossings_model``) gives model.error of 0.17 to 0.19%. The mismatch rows were not run at the crossings.
