@@ -531,6 +531,29 @@ Extraction of the top gives the bias nets the capacitances below (``signoff extr
      - 23.1
      - 7.4
 
+Real-number model
+-----------------
+
+The model bench (benches/model.py) fits the law of the model on the mean of each bank. It runs one transient of the extracted top at each of three temperatures (-40 C, the corner's own and 85 C, with 22.5 C added where the corner sits at an end), each with a 1 us ramp to the corner's supply and then plateaus at 1.62, 1.71, 1.80, 1.89 and 1.98 V, and one slow ramp from 0 V to the corner's supply over 200 us. The run at the corner's own temperature also holds a PD pulse from 12 to 16 us. ``i0`` is the mean at the corner's own point, ``kv`` a least-squares line through that point and the two ends of the supply range, and ``kt1`` and ``kt2`` follow exactly from the other two temperatures. ``vdd_start`` is the supply on the slow ramp above which every output stays above 90% of its final value, and the two delays run from the supply crossing ``vdd_start`` on the 1 us ramp and from the PD edge to 90%. The bench then runs the model in Icarus at the corner's own point and at the points midway between the fitted supplies and temperatures, and compares each of the sixteen outputs with the transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - model.error (%)
+     - Worst point
+   * - tt
+     - 0.083
+     - 1.98 V, -40 C
+   * - slow
+     - 0.177
+     - 1.98 V, 85 C
+   * - fast
+     - 0.187
+     - 1.62 V, -40 C
+
+The figures are from the sign-off run of 2026-12-25, and the worst points from the model bench run ``build/model_parameters``. The worst points lie where the supply and the temperature are both away from the corner's own, because ``kv`` is fitted at the corner's own temperature only and the law has no term that couples the two. One law serves all eight outputs of a bank, so a single output that departs from its bank shows in the figure. The planted fault source_drain_via_missing relies on this.
+
 Schematic and extracted figures
 -------------------------------
 
