@@ -32,6 +32,14 @@ PLATEAU = 6.0
 AVERAGED = 1.0
 SLOW_RAMP, SLOW_HOLD = 200.0, 10.0
 
+# A PD pulse of tens of ns empties VBN and VCN but leaves VBP half way, and the core then
+# restarts more slowly than after a long power-down. The delays in the parameter file are
+# therefore the longest after any of these PD pulses and supply drops (us).
+GLITCHES = (0.01, 0.02, 0.03, 0.04, 0.06, 0.1, 0.3, 1.0)
+DROPS = (0.0, 0.1, 1.0, 10.0)
+DROP_EDGE = 0.1
+RECOVERY = 12.0
+
 # name and unit of every entry of the parameter file, in the order written
 ENTRIES = {"v0": "V", "t0": "C",
            "sink_i0": "A", "sink_kv": "1/V", "sink_kt1": "1/K", "sink_kt2": "1/K^2",
@@ -116,6 +124,39 @@ def timeline(supplies, powerdown):
     return supply, pd, windows, events, end
 
 
+def disturbances(vdd):
+    """Supply and PD corners (us) of a run of short PD pulses and then supply drops, with the
+    release and the start of the rise of each (s), its final window and its end, and the run's end (us)."""
+    supply, pd = [(0.0, 0.0), (RAMP, vdd)], [(0.0, 0.0)]
+    releases, rises = [], []
+    start = FIRST
+    for width in GLITCHES:
+        pd += [(start, 0.0), (start + 0.001, vdd), (start + width, vdd), (start + width + 0.001, 0.0)]
+        end = start + width + RECOVERY
+        releases.append(((start + width) * U, ((end - AVERAGED) * U, end * U), end * U))
+        start = end
+    for off in DROPS:
+        rise = start + DROP_EDGE + off
+        supply += [(start, vdd), (start + DROP_EDGE, 0.0)] + ([(rise, 0.0)] if off > 0 else []) + [(rise + DROP_EDGE, vdd)]
+        end = rise + DROP_EDGE + RECOVERY
+        rises.append((rise * U, ((end - AVERAGED) * U, end * U), end * U))
+        start = end
+    supply.append((start, vdd))
+    return supply, pd, releases, rises, start
+
+
+def slowest(waves, releases, rises, vdd_start):
+    """The longest delay after a PD release and after a supply rise through vdd_start, with the index of each."""
+    after_release = [delay(waves, event, final, until) for event, final, until in releases]
+    after_rise = [delay(waves, crossing(waves, waves["v(vdd)"], vdd_start, after=event), final, until)
+                  for event, final, until in rises]
+    if not after_release or not after_rise:
+        raise BenchError("no PD pulse or no supply drop to time")
+    release = max(range(len(after_release)), key=after_release.__getitem__)
+    rise = max(range(len(after_rise)), key=after_rise.__getitem__)
+    return after_release[release], release, after_rise[rise], rise
+
+
 def pwl(points):
     return " ".join(f"{time:g}u {value:g}" for time, value in points)
 
@@ -180,13 +221,13 @@ def fit(plan, measured):
     return parameters
 
 
-def crossing(waves, values, level):
-    """First time that a waveform rises through a level."""
+def crossing(waves, values, level, after=0.0):
+    """First time after a given one that a waveform rises through a level."""
     line = waves.times
     for k in range(1, len(line)):
-        if values[k - 1] < level <= values[k]:
+        if line[k] > after and values[k - 1] < level <= values[k]:
             return line[k - 1] + (line[k] - line[k - 1]) * (level - values[k - 1]) / (values[k] - values[k - 1])
-    raise BenchError(f"{waves.where} never rises through {level:.4g}")
+    raise BenchError(f"{waves.where} never rises through {level:.4g} after {after * 1e6:g} us")
 
 
 def start_supply(waves, final):
@@ -312,10 +353,20 @@ def measure(folder, header_text, netlist, plan):
     vdd_start = start_supply(slow, (end - 2 * U, end))
 
     crossed = crossing(corner_waves, corner_waves["v(vdd)"], vdd_start)
+    ramp_delay = delay(corner_waves, crossed, corner_events["ramp"], PD_ON * U)
+    release_delay = delay(corner_waves, PD_OFF * U, corner_events["release"], RELEASED * U)
+
+    supply, pd, releases, rises, end = disturbances(plan.vdd)
+    disturbed = transient(folder, "disturbances", deck("sugarbias short PD pulses and supply drops", header,
+                                                       netlist, supply, pd, end, "disturbances.txt", step=0.01))
+    glitch_delay, glitch, drop_delay, drop = slowest(disturbed, releases, rises, vdd_start)
     timing = {"vdd_start": vdd_start,
-              "delay_start": delay(corner_waves, crossed, corner_events["ramp"], PD_ON * U),
-              "delay_release": delay(corner_waves, PD_OFF * U, corner_events["release"], RELEASED * U)}
-    return measured, timing
+              "delay_start": max(ramp_delay, drop_delay),
+              "delay_release": max(release_delay, glitch_delay)}
+    record = {"ramp_delay": ramp_delay, "release_delay": release_delay,
+              "glitch_width": GLITCHES[glitch], "glitch_delay": glitch_delay,
+              "drop_time": DROPS[drop], "drop_delay": drop_delay}
+    return measured, timing, record
 
 
 def main():
@@ -338,7 +389,7 @@ def main():
         if not os.environ.get("SPICE_USERINIT_DIR"):
             (folder / ".spiceinit").write_text(SPICEINIT)
 
-        measured, timing = measure(folder, header.read_text(errors="replace"), netlist.resolve(), plan)
+        measured, timing, record = measure(folder, header.read_text(errors="replace"), netlist.resolve(), plan)
         parameters = {**fit(plan, measured), **timing}
         write_parameters(folder / PARAMETERS, parameters, os.environ.get("SIGNOFF_CORNER", "unnamed"))
 
@@ -355,6 +406,12 @@ def main():
     print(f"vdd_start = {parameters['vdd_start']:.4g}")
     print(f"delay_start = {1e6 * parameters['delay_start']:.4g}")
     print(f"delay_release = {1e6 * parameters['delay_release']:.4g}")
+    print(f"ramp_delay = {1e6 * record['ramp_delay']:.4g}")
+    print(f"release_delay = {1e6 * record['release_delay']:.4g}")
+    print(f"glitch_width = {1e3 * record['glitch_width']:.4g}")
+    print(f"glitch_delay = {1e6 * record['glitch_delay']:.4g}")
+    print(f"drop_time = {record['drop_time']:.4g}")
+    print(f"drop_delay = {1e6 * record['drop_delay']:.4g}")
     print(f"points = {len(points)}")
     print(f"worst_vdd = {worst_vdd:g}")
     print(f"worst_temp = {worst_temp:g}")

@@ -195,6 +195,8 @@ The sign-off run of ``.ci/run`` in a clean clone on 2026-12-25 (``make check``, 
      - fast
      - schematic (make margins)
 
+The sources carry 1.3% more than the sinks at tt. Over the crossings below the ratio moves from -1.1% (sf, 1.98 V, 85 C) to +5.0% (fs, 1.62 V, -40 C), because the pfet mirror of the core (L 5 um) and the source units (L 2.5 um) have different lengths, so their thresholds part at the skewed corners. No row limits it.
+
 Over the 24 crossings of process, supply, temperature and resistor corner (``make crossings``, extracted top, run ``build/crossings``), every row that the run holds to the limits above is met. The worst figures there are a supply change of 0.37%, a sink compliance of 0.25%, settling of 3.11 us (4.92 us with 30 pF across R) and a supply current of 58.5 uA at ss, 1.98 V, 85 C, low R. The output current spans 6.3 to 16.7 uA over the crossings, as a constant-gm reference must, because its row holds at typical only. The gm of the test device stays within -13.8% and +20.8% there (``make plots``). The restart bench gives 3.04 us at worst there and the 1 ms ramp 0 us everywhere (run ``build/crossings_long``), and the model agrees with the transistors within 0.19% at every crossing (run ``build/crossings_model``). The mismatch rows were not run at the crossings.
 
 Typical curves
@@ -370,15 +372,15 @@ The parameter file holds one name and value per line in SI units, and ``#`` star
    * - ``delay_start``
      - us
      - 0 to 100
-     - 2.11
+     - 2.64
      - 2.83
-     - 1.72
+     - 2.79
    * - ``delay_release``
      - us
      - 0 to 100
-     - 1.92
-     - 2.75
-     - 1.48
+     - 3.62
+     - 3.09
+     - 3.59
 
 A chip-level testbench instantiates the model and points it at the parameter file of the corner it simulates:
 
@@ -388,9 +390,9 @@ A chip-level testbench instantiates the model and points it at the parameter fil
        .VDD(vdd), .TEMP(temp), .PD(pd),
        .ISNK0(isnk[0]), ...);
 
-It runs in Icarus Verilog 12 and 13 with ``-g2012``. The model bench of the sign-off (``benches/model.py``) fits the parameters from transient runs of the extracted top at the corner (five supplies from 1.62 to 1.98 V at three temperatures, a slow ramp for the start supply, a 1 us ramp and a PD pulse for the delays). It then runs the model in Icarus at the corner's own point and at 20 or 21 points that it was not fitted on, and compares every one of the sixteen outputs with the transistors. Its worst difference is the figure model.error, 0.083% at tt, 0.177% at slow and 0.187% at fast in the sign-off run of 2026-12-25, against 3%. ``make test`` runs a self-checking testbench of the model (tests/model) and checks that every malformed parameter file of tests/cases/model is refused.
+It runs in Icarus Verilog 12 and 13 with ``-g2012``. The model bench of the sign-off (``benches/model.py``) fits the parameters from transient runs of the extracted top at the corner, with every output held at 0.9 V: five supplies from 1.62 to 1.98 V at three temperatures, a slow ramp for the start supply, and for the delays a 1 us ramp, a PD pulse of 4 us, PD pulses of 10 ns to 1 us and supply drops to 0 V held for 0 to 10 us. A PD pulse of a few tens of nanoseconds empties VBN and VCN but leaves VBP half way to VDD, and the core then takes up to 3.6 us to recover, against 1.5 to 2.8 us after a long power-down. Each delay in the parameter file is therefore the longest over these events, so after any of them the model gives current no earlier than the transistors, and after a long power-down it is late by up to 2.1 us (``make model-parameters``, run ``build/model_parameters``). It then runs the model in Icarus at the corner's own point and at 20 or 21 points that it was not fitted on, and compares every one of the sixteen outputs with the transistors. Its worst difference is the figure model.error, 0.083% at tt, 0.177% at slow and 0.187% at fast in the sign-off run of 2026-12-25, against 3%. ``make test`` runs a self-checking testbench of the model (tests/model) and checks that every malformed parameter file of tests/cases/model is refused.
 
-The model leaves out the mismatch between outputs, the output conductance (every pin is taken at 0.9 V), the start-up overshoot and the supply ripple. Between ``vdd_start`` and 1.62 V it extrapolates the law, and on a slow supply ramp the real outputs rise gradually from about 1.1 V while the model steps up once the delay has passed.
+The model leaves out the mismatch between outputs, the output conductance (every pin is taken at 0.9 V), the start-up overshoot and the supply ripple. Between ``vdd_start`` and 1.62 V it extrapolates the law, and on a slow supply ramp the real outputs rise gradually from about 1.1 V while the model steps up once the delay has passed. A dip of the supply below 1.62 V is therefore outside what the model describes: in a 5 us dip to 1.2 V the real outputs fall to 55 to 72% while the model holds them or turns them off, depending on the corner's ``vdd_start`` (review run of 2026-12-25, listed in the design review).
 
 Changes from the long-channel design
 ------------------------------------

@@ -534,7 +534,33 @@ Extraction of the top gives the bias nets the capacitances below (``signoff extr
 Real-number model
 -----------------
 
-The model bench (benches/model.py) fits the law of the model on the mean of each bank. It runs one transient of the extracted top at each of three temperatures (-40 C, the corner's own and 85 C, with 22.5 C added where the corner sits at an end), each with a 1 us ramp to the corner's supply and then plateaus at 1.62, 1.71, 1.80, 1.89 and 1.98 V, and one slow ramp from 0 V to the corner's supply over 200 us. The run at the corner's own temperature also holds a PD pulse from 12 to 16 us. ``i0`` is the mean at the corner's own point, ``kv`` a least-squares line through that point and the two ends of the supply range, and ``kt1`` and ``kt2`` follow exactly from the other two temperatures. ``vdd_start`` is the supply on the slow ramp above which every output stays above 90% of its final value, and the two delays run from the supply crossing ``vdd_start`` on the 1 us ramp and from the PD edge to 90%. The bench then runs the model in Icarus at the corner's own point and at the points midway between the fitted supplies and temperatures, and compares each of the sixteen outputs with the transistors.
+The model bench (benches/model.py) fits the law of the model on the mean of each bank. It runs one transient of the extracted top at each of three temperatures (-40 C, the corner's own and 85 C, with 22.5 C added where the corner sits at an end), each with a 1 us ramp to the corner's supply and then plateaus at 1.62, 1.71, 1.80, 1.89 and 1.98 V, and one slow ramp from 0 V to the corner's supply over 200 us. The run at the corner's own temperature also holds a PD pulse from 12 to 16 us. ``i0`` is the mean at the corner's own point, ``kv`` a least-squares line through that point and the two ends of the supply range, and ``kt1`` and ``kt2`` follow exactly from the other two temperatures. ``vdd_start`` is the supply on the slow ramp above which every output stays above 90% of its final value. The delays run to 90% from the supply crossing ``vdd_start`` and from the PD edge. A further run at the corner's own temperature gives PD pulses of 10, 20, 30, 40, 60, 100, 300 and 1000 ns and then supply drops to 0 V with 100 ns edges, held for 0, 0.1, 1 and 10 us, each followed by 12 us of recovery. ``delay_start`` is the longest of the 1 us ramp and the drops, and ``delay_release`` the longest of the 4 us PD pulse and the short ones (run ``build/model_parameters``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Delay to 90% (us)
+     - tt
+     - slow
+     - fast
+   * - after the 1 us ramp
+     - 2.11
+     - 2.83
+     - 1.72
+   * - after the slowest supply drop
+     - 2.64 (no hold)
+     - 2.81 (1 us)
+     - 2.79 (0.1 us)
+   * - after the 4 us PD pulse
+     - 1.92
+     - 2.75
+     - 1.48
+   * - after the slowest short PD pulse
+     - 3.62 (30 ns)
+     - 3.09 (60 ns)
+     - 3.59 (20 ns)
+
+A PD pulse of a few tens of nanoseconds pulls VBN and VCN to VSS but lets the pfet clamp lift VBP only part of the way to VDD, so the start-up begins from a mixed state and the outputs climb slowly. Every case settles well within the 10 us of the specification. The model takes the longest delay, so that after any of these events it gives a chip-level simulation no current earlier than the transistors. The bench then runs the model in Icarus at the corner's own point and at the points midway between the fitted supplies and temperatures, and compares each of the sixteen outputs with the transistors.
 
 .. list-table::
    :header-rows: 1

@@ -135,3 +135,39 @@ The start-up with the sensor cascode and the VCN bleed was given to one reviewer
 The reviewer's 22 decks that measure SU and settling were then run again at all 27 corners on the changed schematic (``signoff sim`` with the reviewer's configuration, ``--schematic --samples 0``). SU stays within 0.12 V above VDD and 0.08 V below VSS in every case, the longest settle is 3.9 us (PD released inside a dip at sf, 1.62 V, 85 C), and every output returns to its running current. The start-up path current once running is 14.6 nA at worst (ff, 1.98 V, 85 C, high R), and the injector leaks 4 pA into VBP. The decks are the reviewer's and were not taken into the project. The su rows of ramp_1us and pd_release and the brownout bench cover the same ground in the sign-off.
 
 The reviewer also noted a partial state reached by a real sequence: after a supply fall VBN stays charged above VDD, which forward-biases M3C's drain junction into its well. The generator restarted from it in every case.
+
+Review of the drawn top
+-----------------------
+
+Once the top was drawn and the model written, one reviewer was given the specification and the design (schematics, netlists, layout scripts and the model with its parameter files) and nothing else. The reviewer simulated the extracted top with decks of its own at tt, slow, fast and the 24 crossings: supply ramps of 100 ns to 10 ms, dips and drops of several depths and lengths, falls with 1 us and 10 us edges, supply steps within the range, PD pulses of 2 ns to 5 us and toggling at 1 and 20 MHz, PD asserted and released during ramps and dips, the dips with 2 pF and 30 pF across R, and the project's supply current and gm benches. It also played each run's supply and PD into the model in Icarus and compared the two. Every output recovered within 10 us in every case (4.46 us at the slowest), with no oscillation, the PD current stayed at 0.053 uA or less at 85 C, and SU stayed within 0.13 V of the rails. No locked row failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - No.
+     - Finding
+     - Fix, or reason for none
+     - Test or run
+   * - T1
+     - After a PD pulse of 10 to 40 ns the outputs take 2.4 to 4.5 us to reach 90%, while the model gave full current 1.5 to 1.9 us after release (fast, 20 ns: 3.57 us against 1.48 us). The pulse empties VBN and VCN but VBP rises only part of the way, so the start-up begins from a mixed state. Medium, for the model.
+     - The model bench now times PD pulses of 10 ns to 1 us at each corner, and ``delay_release`` is the longest release, 3.1 to 3.6 us. The datasheet says that the model is late by up to 2.1 us after a long power-down.
+     - model bench in the sign-off (model_match) and ``make model-parameters``; unit tests of the disturbance run and of the slowest delay
+   * - T2
+     - After a supply drop to 0 V with 100 ns edges and no hold the outputs take 3.0 us at fast and 2.9 us at tt, while the model gave 1.7 and 2.1 us. Low, for the model.
+     - The same run adds supply drops held for 0 to 10 us, and ``delay_start`` is the longest start, 2.6 to 2.8 us. With the outputs held at 0.9 V, as in the model bench, the drops give up to 2.79 us at fast.
+     - model bench in the sign-off and ``make model-parameters``
+   * - T3
+     - When the supply collapses in 100 ns, VBP goes 0.63 to 0.82 V below VSS and VCN and VBN 0.34 to 0.57 V above the collapsed VDD at every corner, and after a fall in 1 us VBN stays 0.48 to 0.65 V above it for the whole time off, with M3C's drain junction forward-biased. With PD asserted VBP goes 0.28 to 0.46 V below VSS. Low.
+     - None. The charge on the bank gates leaves through junctions when the supply falls faster than the core can follow, and the junction current ends with that charge. The generator restarts from this state in every case (3.68 us at most after drops held 0.05 to 3 us). The 0.3 V rows hold SU, which stays within 0.13 V.
+     - restart and brownout rows of the sign-off; restart at the 24 crossings (run ``build/crossings_long``, 3.04 us at worst)
+   * - T4
+     - In a 5 us dip to 1.2 V, below the supply range, the outputs fall to 72% at fast while the model holds 100%, and to 55% at tt while the model turns them off and adds its start-up delay. Low, for the model.
+     - None in the model, because the dip lies outside the supply range of the specification. The datasheet says that the model does not describe dips below 1.62 V.
+     - datasheet, Real-number model
+   * - T5
+     - The sources carry -1.1% (sf, 1.98 V, 85 C) to +5.0% (fs, 1.62 V, -40 C) more than the sinks, because the core's pfet mirror and the source units have different lengths. No row limits it. Observation.
+     - Given in the datasheet for the platform group.
+     - crossings run ``build/crossings`` (op)
+
+The reviewer also recomputed three budgets: the supply current at typical (3.5 times 10.10 uA, 35.4 uA, against 35.30 uA simulated), the resistor (24 segments of 221 Ohm of contact head and 195 Ohm of body, 9.98 kOhm, of which only the body moves with temperature and the resistor corner, so the gm margin rests on the kit's head model), and the PD current at 85 C (0.053 uA at most). The model's settled currents agreed with the transistors within 0.02%, and apart from T1 and T2 its timing was early by 0.24 us at most. The reviewer's decks were kept outside the project. Mismatch samples, the schematic, supply edges under 100 ns and PD pulses under 2 ns were not part of this review.

@@ -87,3 +87,8 @@ Analog configuration of the top with one row
 --------------------------------------------
 
 The first configuration of the drawn top held only its area row, and signoff stopped with "no binding row is measured by a bench". The supply current of the whole generator after a 1 us ramp was added as its second row, as the core's configuration has, which also shows that the drawn top starts at every corner.
+
+Model ready too early after a short PD pulse
+--------------------------------------------
+
+The first model took its release delay from a clean 4 us PD pulse, 1.5 to 2.8 us at the three corners. A PD pulse of a few tens of nanoseconds empties VBN and VCN but lifts VBP only part of the way, and the outputs then take up to 3.6 us, so the model gave full current while the transistors still carried a quarter of it. A supply drop with no hold did the same to the start delay. The model bench now times PD pulses of 10 ns to 1 us and supply drops of 0 to 10 us, and each delay is the longest of them.

@@ -113,6 +113,30 @@ class Planning(unittest.TestCase):
         self.assertAlmostEqual(windows[0][2], 12 * U)
         self.assertEqual(end, 18.0)
 
+    def test_disturbances(self):
+        supply, pd, releases, rises, end = model.disturbances(1.8)
+        times = [time for time, _ in supply]
+        self.assertEqual(times, sorted(set(times)))
+        self.assertEqual([time for time, _ in pd], sorted(set(time for time, _ in pd)))
+        self.assertEqual(len(releases), len(model.GLITCHES))
+        self.assertEqual(len(rises), len(model.DROPS))
+
+        # the first pulse is 10 ns wide from 12 us, and its outputs are averaged just before the next
+        self.assertEqual(pd[1:5], [(12.0, 0.0), (12.001, 1.8), (12.01, 1.8), (12.011, 0.0)])
+        event, final, until = releases[0]
+        self.assertAlmostEqual(event, 12.01 * U)
+        self.assertAlmostEqual(until, 24.01 * U)
+        self.assertAlmostEqual(final[1] - final[0], 1 * U)
+        self.assertAlmostEqual(releases[1][0], (24.01 + 0.02) * U)
+
+        # every drop reaches 0 V, returns to the supply, and leaves the recovery time before the next event
+        for (event, final, until), (next_event, *_) in zip(rises, rises[1:] + [(end * U + U,)]):
+            self.assertIn((round(event * 1e6, 6), 0.0), [(round(time, 6), level) for time, level in supply])
+            self.assertAlmostEqual(until - event, (model.DROP_EDGE + model.RECOVERY) * U)
+            self.assertLess(until, next_event)
+        self.assertEqual(supply[-1], (end, 1.8))
+        self.assertEqual(min(level for _, level in supply[2:]), 0.0)
+
 
 class Fit(unittest.TestCase):
     def measured(self, plan, parameters):
@@ -214,6 +238,56 @@ class Events(unittest.TestCase):
             self.assertAlmostEqual(model.delay(waves, 10 * U, (18 * U, 20 * U), 20 * U), 2.8 * U, delta=1e-12)
         waves = synthetic(times, outputs(times, rise))
         self.assertAlmostEqual(model.delay(waves, 10 * U, (18 * U, 20 * U), 20 * U), 1.8 * U, delta=1e-12)
+
+    def test_crossing_after(self):
+        # two rises of the supply, at 1 us and at 11 us
+        times = [k * 0.01 * U for k in range(2001)]
+        supply = [ramp(time, 0, 1 * U, 0, 1.8) if time < 5 * U else ramp(time, 10 * U, 12 * U, 0, 1.8) for time in times]
+        waves = synthetic(times, {"v(vdd)": supply})
+        self.assertAlmostEqual(model.crossing(waves, supply, 0.9, after=5 * U), 11 * U, delta=1e-12)
+        self.assertAlmostEqual(model.crossing(waves, supply, 0.9), 0.5 * U, delta=1e-12)
+        with self.assertRaises(model.BenchError):
+            model.crossing(waves, supply, 0.9, after=15 * U)
+
+    def disturbed(self, release_rises, supply_rises):
+        """Outputs that restart after each event over the given rise time (us). The supply drops
+        at the last two events to 0 V for 0.1 us and returns in 0.1 us."""
+        times = [k * 0.05 * U for k in range(1601)]
+        events = list(zip((10 * U, 30 * U, 50 * U, 70 * U), release_rises + supply_rises))
+
+        def output(time):
+            started = [(start, rise) for start, rise in events if time >= start]
+            if not started:
+                return 1.0
+            start, rise = started[-1]
+            return ramp(time, start, start + rise * U, 0, 1)
+
+        def supply(time):
+            for start, _ in events[2:]:
+                if start <= time < start + 0.2 * U:
+                    return ramp(time, start + 0.1 * U, start + 0.2 * U, 0, 1.8)
+            return 1.8
+
+        waves = synthetic(times, {"v(vdd)": [supply(time) for time in times], **outputs(times, output)})
+        releases = [(10 * U, (28 * U, 29.9 * U), 29.9 * U), (30 * U, (48 * U, 49.9 * U), 49.9 * U)]
+        rises = [(50.1 * U, (68 * U, 69.9 * U), 69.9 * U), (70.1 * U, (78 * U, 79.9 * U), 79.9 * U)]
+        return waves, releases, rises
+
+    def test_slowest_in_both_orders(self):
+        for release_rises, supply_rises, slow_release, slow_rise in (((2, 4), (3, 1), 1, 0), ((4, 2), (1, 3), 0, 1)):
+            waves, releases, rises = self.disturbed(release_rises, supply_rises)
+            release, which_release, rise, which_rise = model.slowest(waves, releases, rises, 0.9)
+            self.assertEqual(which_release, slow_release)
+            self.assertEqual(which_rise, slow_rise)
+            # 90% of a 4 us rise is 3.6 us after the release
+            self.assertAlmostEqual(release, 3.6 * U, delta=1e-9)
+            # 90% of a 3 us rise from the drop, less the 0.15 us from the drop to the supply's 0.9 V
+            self.assertAlmostEqual(rise, 2.7 * U - 0.15 * U, delta=1e-9)
+
+    def test_slowest_without_events(self):
+        waves, releases, rises = self.disturbed((2, 4), (3, 1))
+        with self.assertRaises(model.BenchError):
+            model.slowest(waves, [], rises, 0.9)
 
     def test_delay_ignores_an_overshoot(self):
         times = [k * 0.05 * U for k in range(401)]
