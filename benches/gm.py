@@ -46,7 +46,7 @@ vsense follower isnk0 0
 
 JUNCTIONS = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
              "pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
-             "nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1")
+             "nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1")
 
 
 
