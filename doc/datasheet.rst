@@ -74,7 +74,7 @@ Every output is meant to feed a diode or a cascode of an amplifier's own mirror.
 Performance
 -----------
 
-The sign-off run of ``.ci/run`` in a clean clone on 2026-12-25 (``make check``, 463 s on eight cores) gives the figures below over the tt, slow (ss, 1.62 V, -40 C, low R) and fast (ff, 1.98 V, 85 C, high R) corners. Every figure is from one extraction of the drawn top (capacitance only), except the start-up path current, which is a device current inside the core and is read on the schematic, and the model's agreement, which compares the model with the extracted top. signoff's own table marks the rows "met on the schematic" only because the benches drive PD from a kit standard cell (sky130_fd_sc_hd__buf_1) that has no layout.
+The sign-off run of ``.ci/run`` in a clean clone on 2026-12-25 (``make check``, 461 s on eight cores) gives the figures below over the tt, slow (ss, 1.62 V, -40 C, low R) and fast (ff, 1.98 V, 85 C, high R) corners. Every figure is from one extraction of the drawn top (capacitance only), except the start-up path current, which is a device current inside the core and is read on the schematic, and the model's agreement, which compares the model with the extracted top. signoff's own table marks the rows "met on the schematic" only because the benches drive PD from a kit standard cell (sky130_fd_sc_hd__buf_1) that has no layout.
 
 .. list-table::
    :header-rows: 1

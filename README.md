@@ -18,7 +18,7 @@ sugarbias is a constant-gm bias generator for SKY130. A beta-multiplier referenc
 
 ## Results
 
-Sign-off figures from the run of `.ci/run` (which calls `make check`) in a clean clone on 2026-12-25, which took 463 s on eight cores, over the tt, slow (ss, 1.62 V, -40 C, low R) and fast (ff, 1.98 V, 85 C, high R) corners. The whole generator is drawn, and every figure below is from one extraction of the drawn top (capacitance only). The start-up path current is from the schematic, because it is a device current inside the core, and the model row compares the real-number model with the extracted top. Every configuration in `signoff/` gives SIGNOFF PASS: `sugarbias` (the specification's rows), `sugarbias_top` (the drawn top), and `sugarbias_core`, `sugarbias_sinks` and `sugarbias_sources` (the drawn cells).
+Sign-off figures from the run of `.ci/run` (which calls `make check`) in a clean clone on 2026-12-25, which took 461 s on eight cores, over the tt, slow (ss, 1.62 V, -40 C, low R) and fast (ff, 1.98 V, 85 C, high R) corners. The whole generator is drawn, and every figure below is from one extraction of the drawn top (capacitance only). The start-up path current is from the schematic, because it is a device current inside the core, and the model row compares the real-number model with the extracted top. Every configuration in `signoff/` gives SIGNOFF PASS: `sugarbias` (the specification's rows), `sugarbias_top` (the drawn top), and `sugarbias_core`, `sugarbias_sinks` and `sugarbias_sources` (the drawn cells).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
