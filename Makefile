@@ -1,5 +1,5 @@
 SHELL := /bin/bash
-LEAVES := sugarbias_beta sugarbias_resistor sugarbias_cascode sugarbias_startup \
+LEAVES := sugarbias_beta sugarbias_resistor sugarbias_trimswitch sugarbias_cascode sugarbias_startup \
           sugarbias_powerdown sugarbias_sinks sugarbias_sources
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
@@ -150,6 +150,9 @@ xschem/sugarbias_sinks.sch xschem/sugarbias_sources.sch &: xschem/make_banks.py
 
 xschem/sugarbias_resistor.sch: xschem/make_resistor.py
 	$(PYTHON) xschem/make_resistor.py xschem
+
+xschem/sugarbias_trimswitch.sch: xschem/make_trimswitch.py xschem/make_banks.py
+	$(PYTHON) xschem/make_trimswitch.py xschem
 
 clean:
 	rm -rf build spec

@@ -6,10 +6,11 @@ sugarbias recovery from supply dips to 0.7 V, 0.85 V and 1.0 V
 vsupply supply 0 pwl(0 0 1u {vdd} 30u {vdd} 30.1u 0.7 35.1u 0.7 35.2u {vdd}
 + 60u {vdd} 60.1u 0.85 65.1u 0.85 65.2u {vdd} 90u {vdd} 90.1u 1.0 95.1u 1.0 95.2u {vdd})
 rsupply supply vdd 1
-xpd 0 0 0 vdd vdd pd sky130_fd_sc_hd__buf_1
+.include logic.sp
+xpd 0 0 0 vlogic vlogic pd sky130_fd_sc_hd__buf_1
 
 xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7
-+ isrc0 isrc1 isrc2 isrc3 isrc4 isrc5 isrc6 isrc7 sugarbias
++ isrc0 isrc1 isrc2 isrc3 isrc4 isrc5 isrc6 isrc7 trim0 trim1 trim2 trim3 sugarbias
 
 * output loads
 .include loads.sp

@@ -4,10 +4,11 @@ sugarbias output compliance, sinks over 0.5 to 1.3 V and sources over 0.3 to 1.0
 
 vsupply supply 0 pwl(0 0 1u {vdd})
 rsupply supply vdd 1
-xpd 0 0 0 vdd vdd pd sky130_fd_sc_hd__buf_1
+.include logic.sp
+xpd 0 0 0 vlogic vlogic pd sky130_fd_sc_hd__buf_1
 
 xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7
-+ isrc0 isrc1 isrc2 isrc3 isrc4 isrc5 isrc6 isrc7 sugarbias
++ isrc0 isrc1 isrc2 isrc3 isrc4 isrc5 isrc6 isrc7 trim0 trim1 trim2 trim3 sugarbias
 
 * sinks step through 0.5 to 1.3 V from 20 us, sources through 0.3 to 1.0 V from 60 us, 4 us a step
 vsink sink_level 0 pwl(0 0.9 20u 0.9 20.2u 0.5 24u 0.5 24.2u 0.6 28u 0.6 28.2u 0.7 32u 0.7 32.2u 0.8 36u 0.8 36.2u 0.9 40u 0.9 40.2u 1.0 44u 1.0 44.2u 1.1 48u 1.1 48.2u 1.2 52u 1.2 52.2u 1.3 56u 1.3 56.2u 0.9)

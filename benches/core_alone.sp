@@ -2,7 +2,8 @@ sugarbias_core alone, supply ramped to 1.8 V with power-down released
 .param vdd=1.8
 
 vsupply vdd 0 pwl(0 0 1u {vdd})
-xdut vdd 0 0 vbn vcn vbp sugarbias_core
+.include logic.sp
+xdut vdd 0 0 vbn vcn vbp trim0 trim1 trim2 trim3 sugarbias_core
 
 .control
 set num_threads=1

@@ -9,6 +9,7 @@ from spicerun import SPICEINIT, BenchError, includes, problems, setting, simulat
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "sugarbias.spice"
+LOGIC = ROOT / "benches" / "logic.sp"
 MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
 STOP = "30u"
 SETTLED = "25u"
@@ -20,10 +21,11 @@ MEASURE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)(\s+(from|to|at)=.*)?$", re.I)
 BENCH = """\
 vsupply supply 0 pwl(0 0 1u {{vdd}})
 rsupply supply vdd 1
-xpd 0 0 0 vdd vdd pd sky130_fd_sc_hd__buf_1
+.include "{logic}"
+xpd 0 0 0 vlogic vlogic pd sky130_fd_sc_hd__buf_1
 
 xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7
-+ isrc0 isrc1 isrc2 isrc3 isrc4 isrc5 isrc6 isrc7 sugarbias
++ isrc0 isrc1 isrc2 isrc3 isrc4 isrc5 isrc6 isrc7 trim0 trim1 trim2 trim3 sugarbias
 
 {holds}
 
@@ -52,7 +54,7 @@ JUNCTIONS = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' 
 
 def deck(title, setup, netlist):
     holds = [f"vsnk{k} isnk{k} 0 0.9" for k in range(1, 8)] + [f"vsrc{k} isrc{k} 0 0.9" for k in range(8)]
-    body = BENCH.format(holds="\n".join(holds), junctions=JUNCTIONS, stop=STOP, settled=SETTLED)
+    body = BENCH.format(holds="\n".join(holds), logic=LOGIC, junctions=JUNCTIONS, stop=STOP, settled=SETTLED)
     return "\n".join([title, *setup, *includes(netlist, TOP), "", body])
 
 
@@ -62,7 +64,7 @@ def corner_deck(header, netlist):
 
 def typical_deck(pdk_root, netlist, header_text=""):
     options = [line.strip() for line in header_text.splitlines() if line.strip().lower().startswith(".option")]
-    setup = [f'.lib "{Path(pdk_root) / MODELS}" tt', *options, ".temp 27", ".param vdd=1.8"]
+    setup = [f'.lib "{Path(pdk_root) / MODELS}" tt', *options, ".temp 27", ".param vdd=1.8", ".param vlogic=1.8"]
     return deck("gm test device at typical", setup, netlist)
 
 

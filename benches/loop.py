@@ -11,6 +11,7 @@ from spicerun import SPICEINIT, BenchError, includes, problems, setting, simulat
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "sugarbias.spice"
+LOGIC = ROOT / "benches" / "logic.sp"
 
 BETA = "sugarbias_beta"
 M2_UNIT = re.compile(r"xm2_\d+$", re.I)
@@ -34,10 +35,11 @@ FIGURE = re.compile(r"^\s*([a-z_]\w*)\s*=\s*(\S+)\s*$", re.I)
 
 BENCH = """\
 vsupply vdd 0 {{vdd}}
-xpd 0 0 0 vdd vdd pd sky130_fd_sc_hd__buf_1
+.include "{logic}"
+xpd 0 0 0 vlogic vlogic pd sky130_fd_sc_hd__buf_1
 
 xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7
-+ isrc0 isrc1 isrc2 isrc3 isrc4 isrc5 isrc6 isrc7 sugarbias
++ isrc0 isrc1 isrc2 isrc3 isrc4 isrc5 isrc6 isrc7 trim0 trim1 trim2 trim3 sugarbias
 
 {holds}
 
@@ -94,7 +96,7 @@ def open_loop(text):
 
 def deck(header, netlist, capacitances, name="loop"):
     holds = [f"vsnk{k} isnk{k} 0 0.9" for k in range(8)] + [f"vsrc{k} isrc{k} 0 0.9" for k in range(8)]
-    body = BENCH.format(holds="\n".join(holds), load=LOAD, driver=DRIVER, resistor=RESISTOR_NODE,
+    body = BENCH.format(holds="\n".join(holds), logic=LOGIC, load=LOAD, driver=DRIVER, resistor=RESISTOR_NODE,
                         capacitance=f"{capacitances[0]:.6e}")
     sweep = f"ac dec {PER_DECADE} {SWEEP_START:g} {SWEEP_STOP:g}"
     control = [".control", "set wr_singlescale", "set wr_vecnames", "op", "print i(vsnk0)", "print i(vsrc0)", "destroy all"]

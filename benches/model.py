@@ -11,6 +11,7 @@ from transient import SINKS, SOURCES, WaveError, average, held, read_waves, sett
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "spice" / "sugarbias.spice"
+LOGIC = ROOT / "benches" / "logic.sp"
 MODEL = ROOT / "model" / "sugarbias.sv"
 DRIVER = ROOT / "benches" / "model_points.sv"
 PARAMETERS = "sugarbias.par"
@@ -50,10 +51,11 @@ BENCH = """\
 vsupply supply 0 pwl({supply})
 rsupply supply vdd 1
 vpd pd_in 0 pwl({powerdown})
-xpd pd_in 0 0 vdd vdd pd sky130_fd_sc_hd__buf_1
+.include "{logic}"
+xpd pd_in 0 0 vlogic vlogic pd sky130_fd_sc_hd__buf_1
 
 xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7
-+ isrc0 isrc1 isrc2 isrc3 isrc4 isrc5 isrc6 isrc7 sugarbias
++ isrc0 isrc1 isrc2 isrc3 isrc4 isrc5 isrc6 isrc7 trim0 trim1 trim2 trim3 sugarbias
 
 {holds}
 
@@ -112,7 +114,7 @@ def timeline(supplies, powerdown):
     events = {"ramp": ((FIRST - AVERAGED) * U, FIRST * U)}
     end = FIRST
     if powerdown:
-        pd += [(PD_ON, 0.0), (PD_ON + 0.001, supplies[0]), (PD_OFF, supplies[0]), (PD_OFF + 0.001, 0.0)]
+        pd += [(PD_ON, 0.0), (PD_ON + 0.001, 1.0), (PD_OFF, 1.0), (PD_OFF + 0.001, 0.0)]
         events["release"] = ((RELEASED - AVERAGED) * U, RELEASED * U)
         end = RELEASED
     supply.append((end, supplies[0]))
@@ -131,7 +133,7 @@ def disturbances(vdd):
     releases, rises = [], []
     start = FIRST
     for width in GLITCHES:
-        pd += [(start, 0.0), (start + 0.001, vdd), (start + width, vdd), (start + width + 0.001, 0.0)]
+        pd += [(start, 0.0), (start + 0.001, 1.0), (start + width, 1.0), (start + width + 0.001, 0.0)]
         end = start + width + RECOVERY
         releases.append(((start + width) * U, ((end - AVERAGED) * U, end * U), end * U))
         start = end
@@ -161,6 +163,13 @@ def pwl(points):
     return " ".join(f"{time:g}u {value:g}" for time, value in points)
 
 
+def logic_pwl(points):
+    """PD as a pwl of its logic levels, 0 and 1, with the high level on the logic supply."""
+    if stray := [value for _, value in points if value not in (0, 1)]:
+        raise BenchError(f"a PD level of {stray[0]:g} is neither 0 nor 1")
+    return " ".join(f"{time:g}u {'{vlogic}' if value else 0}" for time, value in points)
+
+
 def header_at(header_text, temp):
     """The corner's header with its temperature replaced."""
     lines = header_text.splitlines()
@@ -175,7 +184,7 @@ def header_at(header_text, temp):
 def deck(title, header, netlist, supply, powerdown, stop, waves, step=0.02):
     holds = [f"vsnk{k} isnk{k} 0 0.9" for k in range(8)] + [f"vsrc{k} isrc{k} 0 0.9" for k in range(8)]
     currents = " ".join(f"i(v{name})" for name in SINKS + SOURCES)
-    body = BENCH.format(supply=pwl(supply), powerdown=pwl(powerdown), holds="\n".join(holds),
+    body = BENCH.format(supply=pwl(supply), powerdown=logic_pwl(powerdown), logic=LOGIC, holds="\n".join(holds),
                         currents=currents, step=step, stop=stop, waves=waves)
     return "\n".join([title, f'.include "{header}"', *includes(netlist, TOP), "", body])
 

@@ -4,11 +4,12 @@ sugarbias restart after power-down release
 
 vsupply supply 0 pwl(0 0 1u {vdd})
 rsupply supply vdd 1
-vpd pd_in 0 pwl(0 0 20u 0 20.001u {vdd} 30u {vdd} 30.001u 0)
-xpd pd_in 0 0 vdd vdd pd sky130_fd_sc_hd__buf_1
+.include logic.sp
+vpd pd_in 0 pwl(0 0 20u 0 20.001u {vlogic} 30u {vlogic} 30.001u 0)
+xpd pd_in 0 0 vlogic vlogic pd sky130_fd_sc_hd__buf_1
 
 xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7
-+ isrc0 isrc1 isrc2 isrc3 isrc4 isrc5 isrc6 isrc7 sugarbias
++ isrc0 isrc1 isrc2 isrc3 isrc4 isrc5 isrc6 isrc7 trim0 trim1 trim2 trim3 sugarbias
 
 * output loads
 .include loads.sp

@@ -5,10 +5,11 @@ sugarbias output current against supply in nine steps of 45 mV, for the datashee
 * start-up at the corner's supply, then 1.62 to 1.98 V in steps of 6 us
 vsupply supply 0 pwl(0 0 1u {vdd} 20u {vdd} 20.5u 1.62 26u 1.62 26.5u 1.665 32u 1.665 32.5u 1.71 38u 1.71 38.5u 1.755 44u 1.755 44.5u 1.80 50u 1.80 50.5u 1.845 56u 1.845 56.5u 1.89 62u 1.89 62.5u 1.935 68u 1.935 68.5u 1.98 74u 1.98)
 rsupply supply vdd 1
-xpd 0 0 0 vdd vdd pd sky130_fd_sc_hd__buf_1
+.include logic.sp
+xpd 0 0 0 vlogic vlogic pd sky130_fd_sc_hd__buf_1
 
 xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7
-+ isrc0 isrc1 isrc2 isrc3 isrc4 isrc5 isrc6 isrc7 sugarbias
++ isrc0 isrc1 isrc2 isrc3 isrc4 isrc5 isrc6 isrc7 trim0 trim1 trim2 trim3 sugarbias
 
 vsnk0 isnk0 0 0.9
 vsnk1 isnk1 0 0.9

@@ -4,10 +4,11 @@ sugarbias start-up from a 1 ms supply ramp
 
 vsupply supply 0 pwl(0 0 1m {vdd})
 rsupply supply vdd 1
-xpd 0 0 0 vdd vdd pd sky130_fd_sc_hd__buf_1
+.include logic.sp
+xpd 0 0 0 vlogic vlogic pd sky130_fd_sc_hd__buf_1
 
 xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7
-+ isrc0 isrc1 isrc2 isrc3 isrc4 isrc5 isrc6 isrc7 sugarbias
++ isrc0 isrc1 isrc2 isrc3 isrc4 isrc5 isrc6 isrc7 trim0 trim1 trim2 trim3 sugarbias
 
 * output loads
 .include loads.sp

@@ -5,10 +5,11 @@ sugarbias restart after supply drops of 10 us, 100 us and 1 ms
 vsupply supply 0 pwl(0 0 1u {vdd} 30u {vdd} 31u 0 41u 0 42u {vdd}
 + 72u {vdd} 73u 0 173u 0 174u {vdd} 204u {vdd} 205u 0 1205u 0 1206u {vdd})
 rsupply supply vdd 1
-xpd 0 0 0 vdd vdd pd sky130_fd_sc_hd__buf_1
+.include logic.sp
+xpd 0 0 0 vlogic vlogic pd sky130_fd_sc_hd__buf_1
 
 xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7
-+ isrc0 isrc1 isrc2 isrc3 isrc4 isrc5 isrc6 isrc7 sugarbias
++ isrc0 isrc1 isrc2 isrc3 isrc4 isrc5 isrc6 isrc7 trim0 trim1 trim2 trim3 sugarbias
 
 * output loads
 .include loads.sp

@@ -4,13 +4,14 @@ sugarbias supply current, running and powered down
 
 vsupply supply 0 pwl(0 0 1u {vdd})
 rsupply supply vdd 1
-vpd pd_in 0 pwl(0 0 25u 0 25.001u {vdd})
-xpd pd_in 0 0 vdd vdd pd sky130_fd_sc_hd__buf_1
+.include logic.sp
+vpd pd_in 0 pwl(0 0 25u 0 25.001u {vlogic})
+xpd pd_in 0 0 vlogic vlogic pd sky130_fd_sc_hd__buf_1
 
-* the buffer stays on vdd, so only the generator's own current passes vpin
+* only the generator's own current passes vpin
 vpin vdd vdd_pin 0
 xdut vdd_pin 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7
-+ isrc0 isrc1 isrc2 isrc3 isrc4 isrc5 isrc6 isrc7 sugarbias
++ isrc0 isrc1 isrc2 isrc3 isrc4 isrc5 isrc6 isrc7 trim0 trim1 trim2 trim3 sugarbias
 
 vsnk0 isnk0 0 0.9
 vsnk1 isnk1 0 0.9

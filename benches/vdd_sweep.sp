@@ -4,10 +4,11 @@ sugarbias output current against supply, 1.62 to 1.98 V
 * supply in five plateaus of 10 us after start-up
 vsupply supply 0 pwl(0 0 1u 1.62 20u 1.62 20.5u 1.71 30u 1.71 30.5u 1.80 40u 1.80 40.5u 1.89 50u 1.89 50.5u 1.98 60u 1.98)
 rsupply supply vdd 1
-xpd 0 0 0 vdd vdd pd sky130_fd_sc_hd__buf_1
+.include logic.sp
+xpd 0 0 0 vlogic vlogic pd sky130_fd_sc_hd__buf_1
 
 xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7
-+ isrc0 isrc1 isrc2 isrc3 isrc4 isrc5 isrc6 isrc7 sugarbias
++ isrc0 isrc1 isrc2 isrc3 isrc4 isrc5 isrc6 isrc7 trim0 trim1 trim2 trim3 sugarbias
 
 vsnk0 isnk0 0 0.9
 vsnk1 isnk1 0 0.9

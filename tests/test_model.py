@@ -100,7 +100,7 @@ class Planning(unittest.TestCase):
     def test_timeline(self):
         supply, pd, windows, events, end = model.timeline([1.8, 1.62, 1.98], powerdown=True)
         self.assertEqual(supply[:3], [(0.0, 0.0), (1.0, 1.8), (30.0, 1.8)])
-        self.assertEqual(pd, [(0.0, 0.0), (12.0, 0.0), (12.001, 1.8), (16.0, 1.8), (16.001, 0.0)])
+        self.assertEqual(pd, [(0.0, 0.0), (12.0, 0.0), (12.001, 1.0), (16.0, 1.0), (16.001, 0.0)])
         self.assertEqual([level for level, *_ in windows], [1.8, 1.62, 1.98])
         self.assertAlmostEqual(windows[1][2], 36 * U)
         self.assertAlmostEqual(windows[2][1], 41 * U)
@@ -113,6 +113,11 @@ class Planning(unittest.TestCase):
         self.assertAlmostEqual(windows[0][2], 12 * U)
         self.assertEqual(end, 18.0)
 
+    def test_logic_levels(self):
+        self.assertEqual(model.logic_pwl([(0.0, 0.0), (12.0, 0.0), (12.001, 1.0)]), "0u 0 12u 0 12.001u {vlogic}")
+        with self.assertRaises(model.BenchError):
+            model.logic_pwl([(0.0, 0.0), (12.0, 1.8)])
+
     def test_disturbances(self):
         supply, pd, releases, rises, end = model.disturbances(1.8)
         times = [time for time, _ in supply]
@@ -122,7 +127,7 @@ class Planning(unittest.TestCase):
         self.assertEqual(len(rises), len(model.DROPS))
 
         # the first pulse is 10 ns wide from 12 us, and its outputs are averaged just before the next
-        self.assertEqual(pd[1:5], [(12.0, 0.0), (12.001, 1.8), (12.01, 1.8), (12.011, 0.0)])
+        self.assertEqual(pd[1:5], [(12.0, 0.0), (12.001, 1.0), (12.01, 1.0), (12.011, 0.0)])
         event, final, until = releases[0]
         self.assertAlmostEqual(event, 12.01 * U)
         self.assertAlmostEqual(until, 24.01 * U)
@@ -385,7 +390,7 @@ class Decks(unittest.TestCase):
         self.assertIn("vsnk0 isnk0 0 0.9", lines)
         self.assertIn("vsrc7 isrc7 0 0.9", lines)
         self.assertIn("tran 0.02u 36u", lines)
-        self.assertIn("vpd pd_in 0 pwl(0u 0 12u 0 12.001u 1.8 16u 1.8 16.001u 0)", lines)
+        self.assertIn("vpd pd_in 0 pwl(0u 0 12u 0 12.001u {vlogic} 16u {vlogic} 16.001u 0)", lines)
         self.assertNotIn(".op", text)
 
 

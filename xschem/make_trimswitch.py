@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+import sys
+from pathlib import Path
+
+from make_banks import Sheet
+
+BITS = 4
+PORTS = ["VDD", "VSS"] + [f"TRIM{k}" for k in range(BITS)] + [f"TR{k}" for k in range(BITS)]
+
+# first stage long, so a TRIM level 0.36 V below VDD draws picoamperes, then two plain stages for
+# clean edges at the switch gate
+STAGES = [
+    ({"W": 0.42, "L": 1, "nf": 1}, {"W": 0.42, "L": 1, "nf": 1}, "long channel, input from the logic supply"),
+    ({"W": 1, "L": 0.15, "nf": 1}, {"W": 0.5, "L": 0.15, "nf": 1}, "plain inverter"),
+    ({"W": 1, "L": 0.15, "nf": 1}, {"W": 0.5, "L": 0.15, "nf": 1}, "plain inverter, drives the switch gate"),
+]
+
+# under 40 ohm at every corner with its source within 0.05 V of vss
+SWITCH = {"W": 30, "L": 0.15, "nf": 6}
+
+PITCH_X = 240
+PITCH_Y = 320
+
+
+def bit(sheet, k):
+    y = 100 + k * PITCH_Y
+    nets = [f"TRIM{k}", f"TRIMB{k}", f"TRIMD{k}", f"SW{k}"]
+    for stage, (pfet, nfet, note) in enumerate(STAGES):
+        x = 100 + stage * PITCH_X
+        gate, out = nets[stage], nets[stage + 1]
+        sheet.transistor("pfet_01v8", f"MP{stage + 1}_{k}", pfet, x, y,
+                         {"source": "VDD", "gate": gate, "drain": out, "body": "VDD"})
+        sheet.transistor("nfet_01v8", f"MN{stage + 1}_{k}", nfet, x, y + 100,
+                         {"drain": out, "gate": gate, "source": "VSS", "body": "VSS"})
+        if k == 0:
+            sheet.text(note, x - 40, y - 80, 0.2)
+
+    # a high bit turns the switch off and puts its section in
+    below = f"TR{k - 1}" if k else "VSS"
+    sheet.transistor("nfet_01v8", f"MS{k}", SWITCH, 100 + len(STAGES) * PITCH_X, y + 50,
+                     {"drain": f"TR{k}", "gate": f"SW{k}", "source": below, "body": "VSS"})
+    if k == 0:
+        sheet.text("switch across its section, under 40 ohm at every corner",
+                   60 + len(STAGES) * PITCH_X, y - 80, 0.2)
+
+
+def schematic():
+    sheet = Sheet()
+    sheet.text("written by make_trimswitch.py, edit the script and not this file", 0, -140, 0.4)
+    for index, net in enumerate(PORTS, start=1):
+        sheet.port(index, net, -200, index * 40)
+    for k in range(BITS):
+        bit(sheet, k)
+    body = "\n".join(sheet.lines)
+    return f"v {{xschem version=3.4.5 file_version=1.2\n}}\nG {{}}\nK {{}}\nV {{}}\nS {{}}\nE {{}}\n{body}\n"
+
+
+def main():
+    if len(sys.argv) != 2:
+        sys.exit("usage: make_trimswitch.py OUTPUT_DIRECTORY")
+    folder = Path(sys.argv[1])
+    if not folder.is_dir():
+        sys.exit(f"make_trimswitch.py: no folder {folder}")
+    (folder / "sugarbias_trimswitch.sch").write_text(schematic())
+
+
+if __name__ == "__main__":
+    main()
