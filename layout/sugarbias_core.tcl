@@ -43,6 +43,15 @@ proc stack {x y top {along v}} {
     }
 }
 
+# two via1 and via2 side by side on a wide metal1 bar, for a path that carries current
+proc pair {x y} {
+    foreach dx {-0.2 0.2} {
+        stack [expr {$x + $dx}] $y 3 h
+    }
+    rect m2 [expr {$x - 0.34}] [expr {$y - 0.19}] [expr {$x + 0.34}] [expr {$y + 0.19}]
+    rect m3 [expr {$x - 0.39}] [expr {$y - 0.19}] [expr {$x + 0.39}] [expr {$y + 0.19}]
+}
+
 proc wire2 {x y1 y2} {
     rect m2 [expr {$x - 0.13}] [expr {min($y1, $y2) - 0.13}] \
         [expr {$x + 0.13}] [expr {max($y1, $y2) + 0.13}]
@@ -129,8 +138,10 @@ load sugarbias_core
 # The nfets and the resistor fill the bottom band up to the vss rail, and the pfet
 # cascodes hang from the mirror block above. The channel has one metal3 track for
 # each net of the small devices and runs over the lower ends of the cascodes and
-# the bleed resistor, which use no metal3 there.
+# the bleed resistor, which use no metal3 there. The trim switches and inverters
+# take a band below y = 0 under the resistor, and the rest of that band is free.
 set width 163.71
+set bottom -7.84
 set vss_rail 12.755
 set vdd_rail 20.365
 set mirror_bottom 28.1
@@ -337,30 +348,199 @@ rect m1 0.35 [expr {$unit_rail - 0.115}] 95.17 [expr {$unit_rail + 0.115}]
 rect m1 0.35 [expr {$vss_rail - 0.115}] [expr {$width - 0.35}] [expr {$vss_rail + 0.115}]
 
 # resistor
-# 24 segments W1.41 L0.6 between the dummies RD1 and RD2, turning at alternate
-# ends, from vr at the top of the first to vss at the top of the last
-set resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 \
-    w 1.41 l 0.6 nx 26 guard 1 viagt 100]
-place $resistor RES 25.16 3.21
-for {set k 0} {$k < 26} {incr k} {
-    set resistor_x($k) [expr {25.16 + ($k - 12.5) * 1.89}]
+# RD1 and R1 to R19 at L 0.6, then the trim sections RT3A to RT0B and RD2 at L 1.34, all
+# at one pitch in one guard ring. The string turns at alternate ends from vr at the top
+# of R1, so TR3, TR2 and TR1 fall on lower links and TR0 on an upper one. The two arrays
+# are flattened, because implants drawn in two cells would leave a gap between them.
+set resistor_y 2.84
+set resistor_pitch 1.89
+set segments 30
+for {set k 0} {$k < $segments} {incr k} {
+    set resistor_x($k) [expr {1.535 + $k * $resistor_pitch}]
 }
-for {set k 1} {$k < 24} {incr k} {
-    set y [expr {$k % 2 ? 1.9 : 4.5}]
+foreach {name l first count} {RFIXED 0.6 0 20 RTRIM 1.34 20 10} {
+    set array [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 \
+        w 1.41 l $l nx $count guard 0]
+    place $array $name [expr {$resistor_x($first) + ($count - 1) * $resistor_pitch / 2}] $resistor_y
+    select cell $name
+    flatten -doinplace
+    select clear
+}
+
+set ring_height 6.63
+set ring_bottom [expr {$resistor_y - $ring_height / 2}]
+set ring_rules [dict merge $sky130::ruleset [dict create plus_diff_type psd \
+    plus_contact_type psc sub_type psub guard_sub_surround [dict get $sky130::ruleset sub_surround] \
+    viagt 100 viagb 100]]
+set ring_x [expr {($resistor_x(0) + $resistor_x([expr {$segments - 1}])) / 2}]
+box values [um $ring_x] [um $resistor_y] [um $ring_x] [um $resistor_y]
+sky130::guard_ring [expr {($segments - 1) * $resistor_pitch + 1.41 + 1.13}] $ring_height $ring_rules
+
+# links, 1 um of metal1 across both head lengths
+set link_low 1.36
+set link_high 4.32
+for {set k 1} {$k < 27} {incr k} {
+    set y [expr {$k % 2 ? $link_low : $link_high}]
+    set last [expr {$k == 26 ? 28 : $k + 1}]
     rect m1 [expr {$resistor_x($k) - 0.655}] [expr {$y - 0.5}] \
-        [expr {$resistor_x([expr {$k + 1}]) + 0.655}] [expr {$y + 0.5}]
+        [expr {$resistor_x($last) + 0.655}] [expr {$y + 0.5}]
 }
-foreach k {0 25} {
-    rect m1 [expr {$resistor_x($k) - 0.35}] 0.86 [expr {$resistor_x($k) + 0.35}] 6.27
+rect m1 [expr {$resistor_x(27) - 0.655}] [expr {$link_low - 0.5}] \
+    [expr {$resistor_x(29) + 0.655}] [expr {$link_low + 0.5}]
+foreach k [list 0 [expr {$segments - 1}]] {
+    rect m1 [expr {$resistor_x($k) - 0.35}] [expr {$ring_bottom - 0.115}] \
+        [expr {$resistor_x($k) + 0.35}] [expr {$ring_bottom + $ring_height + 0.115}]
 }
-rect m1 $resistor_x(24) 4.0 $resistor_x(25) 5.0
-foreach {x net} [list $resistor_x(1) VR 46.4 VSS] {
-    via1 $x 4.5
-    wire2 $x 4.5 [dict get $straps $net]
-    via2 $x [dict get $straps $net]
-}
-foreach x {10.5 30.5} {
+via1 $resistor_x(1) $link_high
+wire2 $resistor_x(1) $link_high [dict get $straps VR]
+via2 $resistor_x(1) [dict get $straps VR]
+foreach x {10.5 30.5 50.5} {
     rect m1 [expr {$x - 0.5}] 6.04 [expr {$x + 0.5}] [expr {$unit_rail + 0.115}]
+}
+
+# trim switches and their inverters
+# A band under the resistor. The switches stand under the sections, MS3 on the left,
+# and the inverters of TRIM0 to TRIM3 stand in columns to their left, nfets hanging
+# from a vss rail under the resistor's ring and pfets on a vdd rail below them. The
+# taps come down on metal3 to two metal2 straps across the switches, and each switch
+# gate track runs on metal3 under the straps.
+set trim_vss [expr {$ring_bottom - 0.53}]
+set trim_vdd [expr {$bottom + 1.185}]
+set switch_y [expr {$trim_vss - [ring_offset nfet 5]}]
+set switch_pitch 5.0
+set switch_x(3) 38.5
+for {set k 2} {$k >= 0} {incr k -1} {
+    set switch_x($k) [expr {$switch_x([expr {$k + 1}]) + $switch_pitch}]
+}
+set levels [list [expr {$switch_y + 0.96}] [expr {$switch_y + 1.86}]]
+set jumper_y [expr {$switch_y + 1.36}]
+set input_y [expr {$switch_y + 0.56}]
+for {set k 0} {$k < 4} {incr k} {
+    set gate_track($k) [expr {$switch_y - 0.24 - 0.7 * $k}]
+}
+rect m1 0.35 [expr {$trim_vss - 0.115}] [expr {$switch_x(0) + 2.4}] [expr {$ring_bottom + 0.115}]
+rect m1 0.6 [expr {$trim_vdd - 0.115}] 31.8 [expr {$trim_vdd + 0.115}]
+stack 2.2 $trim_vss 4 h
+stack 0.9 $trim_vdd 4 h
+wire4 0.9 $trim_vdd $bottom_rail
+
+# inverter columns
+# Each stage has its gate on a metal1 vertical from the nfet's lower contact to the
+# pfet's upper one, and its output on a metal2 vertical between the drains.
+set stages {
+    0.42 0.42 1    0
+    1    0.5  0.15 2.535
+    1    0.5  0.15 4.645
+}
+set bit_pitch 7.18
+for {set k 0} {$k < 4} {incr k} {
+    set base [expr {4.48 + $k * $bit_pitch}]
+    set stage 0
+    foreach {wp wn l offset} $stages {
+        incr stage
+        set x [expr {$base + $offset}]
+        set half [expr {($l + 0.29) / 2}]
+        set y_n [expr {$trim_vss - [ring_offset nfet $wn]}]
+        set y_p [expr {$trim_vdd + [ring_offset pfet $wp]}]
+        place [device nfet $wn $l 1 viagt 100] MN${stage}_$k $x $y_n
+        place [device pfet $wp $l 1 viagb 100] MP${stage}_$k $x $y_p
+        set drain [expr {$x + $half}]
+        set source [expr {$x - $half}]
+        tie $source $y_n $trim_vss
+        tie $source $y_p $trim_vdd
+        via1 $drain $y_n
+        via1 $drain $y_p
+        wire2 $drain $y_n $y_p
+
+        set low [expr {$y_p + [gate_offset pfet $wp]}]
+        set high [expr {$y_n - [gate_offset nfet $wn]}]
+        set gate $x
+        if {$l < 0.5} {
+            set gate [expr {$source - 0.5}]
+            foreach y [list $low $high] {
+                bar $y [expr {$gate - 0.13}] [expr {$x + 0.13}]
+            }
+            bar [expr {$y_n + [gate_offset nfet $wn]}] [expr {$x - 0.2}] [expr {$x + 0.2}]
+            bar [expr {$y_p - [gate_offset pfet $wp]}] [expr {$x - 0.2}] [expr {$x + 0.2}]
+        }
+        rect m1 [expr {$gate - 0.13}] $low [expr {$gate + 0.13}] $high
+        set input($stage) $gate
+        set output($stage) $drain
+    }
+
+    # trim input down to the edge, and each output on to the next gate
+    set trim_x($k) $input(1)
+    stack $input(1) $input_y 4
+    wire4 $input(1) [expr {$bottom + 0.2}] $input_y
+    foreach from {1 2} {
+        set to [expr {$from + 1}]
+        via2 $output($from) $jumper_y
+        stack $input($to) $jumper_y 3
+        wire3 $jumper_y [expr {$output($from) - 0.14}] [expr {$input($to) + 0.3}]
+    }
+
+    # the switch gate leaves the last drain on a jog clear of its source tie
+    set y_p [expr {$trim_vdd + [ring_offset pfet 1]}]
+    set leg [expr {$output(3) + 0.5}]
+    rect m2 [expr {$output(3) - 0.13}] [expr {$y_p - 0.13}] [expr {$leg + 0.13}] [expr {$y_p + 0.13}]
+    wire2 $leg $y_p $gate_track($k)
+    via2 $leg $gate_track($k)
+    wire3 $gate_track($k) [expr {$leg - 0.19}] [expr {$switch_x($k) - 2.2}]
+}
+
+# switches
+# Odd strips are drains and even strips sources. The contacts of the six gates
+# alternate between the upper and lower ends, so two bars join outside the ring on
+# the left.
+foreach k {3 2 1 0} {
+    set x $switch_x($k)
+    place [device nfet 5 0.15 6 viagt 100] MS$k $x $switch_y
+    for {set strip 0} {$strip <= 6} {incr strip} {
+        set xs [expr {$x + ($strip - 3) * 0.48}]
+        set net [expr {$strip % 2 ? $k : $k - 1}]
+        if {$net < 0} {
+            tie $xs [expr {$switch_y + 2.16}] $trim_vss
+        } else {
+            via1 $xs [lindex $levels [expr {$net % 2}]]
+            lappend strap($net) $xs
+        }
+    }
+    set gate [expr {$x - 2.5}]
+    set upper [expr {$switch_y + [gate_offset nfet 5]}]
+    set lower [expr {$switch_y - [gate_offset nfet 5]}]
+    bar $upper [expr {$gate - 0.13}] [expr {$x + 1.345}]
+    bar $lower [expr {$gate - 0.13}] [expr {$x + 0.865}]
+    rect m1 [expr {$gate - 0.13}] $lower [expr {$gate + 0.13}] $upper
+    stack $gate $gate_track($k) 3
+}
+
+# taps
+# Two vias at each end, since a tap is in series with its switch when it is on.
+# TR0 comes down from its upper link over the dummy RD2.
+set tap(3) $switch_x(3)
+set tap(2) $resistor_x(23)
+set tap(1) [expr {$switch_x(1) + 0.96}]
+set tap(0) $resistor_x(29)
+set tap_top(0) $link_high
+foreach k {3 2 1} {
+    set tap_top($k) $link_low
+}
+pair $resistor_x(28) $link_high
+wire3 $link_high [expr {$resistor_x(28) - 0.5}] [expr {$tap(0) + 0.35}] 0.7
+foreach k {3 2 1 0} {
+    set level [lindex $levels [expr {$k % 2}]]
+    if {$k > 0} {
+        pair $tap($k) $link_low
+    }
+    foreach dx {-0.2 0.2} {
+        via2 [expr {$tap($k) + $dx}] $level
+    }
+    rect m3 [expr {$tap($k) - 0.39}] [expr {$level - 0.19}] [expr {$tap($k) + 0.39}] \
+        [expr {$tap_top($k) + 0.19}]
+    lappend strap($k) [expr {$tap($k) - 0.2}] [expr {$tap($k) + 0.2}]
+    set span [lsort -real $strap($k)]
+    rect m2 [expr {[lindex $span 0] - 0.14}] [expr {$level - 0.2}] \
+        [expr {[lindex $span end] + 0.14}] [expr {$level + 0.2}]
 }
 
 # cascode bias diodes, each drain jogging on metal3 to the vertical of its net
@@ -474,13 +654,13 @@ rect m1 [expr {$drain - 0.115}] [expr {$y - 0.115}] \
 
 # bias verticals on metal4, with the levels where they meet metal3
 foreach {net x low high levels} [list \
-    VBN $vbn_x 0.2 $cascode_drain [list $cascode_drain $track(VBN)] \
+    VBN $vbn_x [expr {$bottom + 0.2}] $cascode_drain [list $cascode_drain $track(VBN)] \
     VBN $unit_gate_x [expr {$unit_y - 2.525}] $track(VBN) [list $track(VBN)] \
-    VCN $vcn_x 0.2 $track(VCN) [list $track(VCN) 3.2] \
+    VCN $vcn_x [expr {$bottom + 0.2}] $track(VCN) [list $track(VCN) 3.2] \
     VCN 90.225 $track(VCN) $cascode_drain [list $track(VCN)] \
     VCR 94.685 $track(VCR) $cascode_drain [list $track(VCR)] \
     VCR $vcr_x [lindex $gates 1] $track(VCR) [list $track(VCR) 2.5] \
-    VBP $vbp_x 0.2 [expr {$y_row(2) + 5.87}] [list $cascode_drain $track(VBP) 4.0] \
+    VBP $vbp_x [expr {$bottom + 0.2}] [expr {$y_row(2) + 5.87}] [list $cascode_drain $track(VBP) 4.0] \
 ] {
     wire4 $x $low $high
     foreach y $levels {
@@ -490,7 +670,7 @@ foreach {net x low high levels} [list \
 }
 
 # vss down the left edge, vdd down to the start-up pfets
-wire4 2.2 0.2 $vss_rail
+wire4 2.2 [expr {$bottom + 0.2}] $vss_rail
 stack 2.2 $vss_rail 4 h
 stack 2.2 $unit_rail 4 h
 via3 2.2 [dict get $straps VSS]
@@ -508,11 +688,15 @@ foreach net $channel {
 # ports
 rect m4 0.7 [expr {$top - 0.6}] 1.1 $top
 pin VDD 1 m4 0.7 [expr {$top - 0.6}] 1.1 $top
-pin VSS 2 m4 2.0 0 2.4 0.6
+pin VSS 2 m4 2.0 $bottom 2.4 [expr {$bottom + 0.6}]
 pin PD 3 m3 [expr {$width - 0.6}] [expr {$track(PD) - 0.2}] $width [expr {$track(PD) + 0.2}]
-pin VBN 4 m4 [expr {$vbn_x - 0.2}] 0 [expr {$vbn_x + 0.2}] 0.6
-pin VCN 5 m4 [expr {$vcn_x - 0.2}] 0 [expr {$vcn_x + 0.2}] 0.6
-pin VBP 6 m4 [expr {$vbp_x - 0.2}] 0 [expr {$vbp_x + 0.2}] 0.6
+pin VBN 4 m4 [expr {$vbn_x - 0.2}] $bottom [expr {$vbn_x + 0.2}] [expr {$bottom + 0.6}]
+pin VCN 5 m4 [expr {$vcn_x - 0.2}] $bottom [expr {$vcn_x + 0.2}] [expr {$bottom + 0.6}]
+pin VBP 6 m4 [expr {$vbp_x - 0.2}] $bottom [expr {$vbp_x + 0.2}] [expr {$bottom + 0.6}]
+for {set k 0} {$k < 4} {incr k} {
+    pin TRIM$k [expr {7 + $k}] m4 [expr {$trim_x($k) - 0.2}] $bottom [expr {$trim_x($k) + 0.2}] \
+        [expr {$bottom + 0.6}]
+}
 
 # magic starts with an empty cell that writeall can't name
 cellname delete (UNNAMED)
