@@ -72,12 +72,14 @@ set supply 2.0
 set bias 0.4
 set core_width 163.71
 set core_height 67.97
+set core_depth 7.84
 set sinks_x [expr {$core_width - 79.925}]
 set sinks_top 27.58
-set core_y 33.6
+set core_bottom 33.6
+set core_y [expr {$core_bottom + $core_depth}]
 set core_top [expr {$core_y + $core_height}]
 set sources_x 2.0
-set sources_y 134.2
+set sources_y 142.04
 set top [expr {$sources_y + 6.775}]
 set left -11.5
 
@@ -94,6 +96,7 @@ set core_vcn_x 97.5
 set core_vbn_x 99.045
 set core_vbp_x 116.0
 set core_vdd_x {0.9 54.57 109.14 162.8}
+set core_trim_x {4.48 11.66 18.84 26.02}
 set core_pd_y [expr {$core_y + 18.75}]
 set source_vbp_y [expr {$sources_y - 28.2}]
 set source_vss_x [expr {$sources_x + 8.3}]
@@ -105,8 +108,8 @@ set source_straps [list [expr {$sources_y - 21.1}] [expr {$sources_y - 18.6}] \
 # vss trunk under the core
 set vss_y 30.6
 across m3 $vss_y $left [expr {$sink_vss_x + 0.5}] $supply
-along m4 $core_vss_x [expr {$vss_y - 1}] $core_y $supply
-along m4 $core_vss_x $core_y [expr {$core_y + 0.6}] $bias
+along m4 $core_vss_x [expr {$vss_y - 1}] $core_bottom $supply
+along m4 $core_vss_x $core_bottom [expr {$core_bottom + 0.6}] $bias
 via via3 m3 m4 [expr {$core_vss_x - 0.8}] [expr {$vss_y - 0.8}] \
     [expr {$core_vss_x + 0.8}] [expr {$vss_y + 0.8}]
 along m2 $sink_vss_x [expr {$sinks_top - 0.6}] [expr {$vss_y + 1}] 0.3
@@ -147,7 +150,7 @@ along m2 $sink_bias_x [expr {$sinks_top - 0.6}] $vbn_y 0.3
 via2 $sink_bias_x $vbn_y
 via3 $sink_bias_x $vbn_y
 across m4 $vbn_y $sink_bias_x $core_vbn_x $bias
-along m4 $core_vbn_x [expr {$vbn_y - 0.2}] [expr {$core_y + 0.6}] $bias
+along m4 $core_vbn_x [expr {$vbn_y - 0.2}] [expr {$core_bottom + 0.6}] $bias
 
 set under_y 0.8
 set turn_x [expr {$sinks_x - 1.3}]
@@ -158,7 +161,7 @@ via3 $sink_bias_x $under_y
 across m4 $under_y $turn_x $sink_bias_x $bias
 along m4 $turn_x [expr {$under_y - 0.2}] [expr {$vcn_y + 0.2}] $bias
 across m4 $vcn_y $turn_x $core_vcn_x $bias
-along m4 $core_vcn_x [expr {$vcn_y - 0.2}] [expr {$core_y + 0.6}] $bias
+along m4 $core_vcn_x [expr {$vcn_y - 0.2}] [expr {$core_bottom + 0.6}] $bias
 
 # vbp straight up from the top of the core
 along m4 $core_vbp_x [expr {$core_top - 0.8}] [expr {$source_vbp_y + 0.2}] $bias
@@ -182,6 +185,12 @@ for {set k 0} {$k < 8} {incr k} {
     set x [expr {$sources_x + 17.4 + 14.6 * $k}]
     along m3 $x [expr {$sources_y + 5.0}] $top 0.4
     pin ISRC$k [expr {$k + 12}] m3 [expr {$x - 0.2}] [expr {$top - 0.6}] [expr {$x + 0.2}] $top
+}
+
+# trim inputs straight down from the core to the lower edge
+foreach x $core_trim_x k {0 1 2 3} {
+    along m4 $x 0 [expr {$core_bottom + 0.6}] $bias
+    pin TRIM$k [expr {$k + 20}] m4 [expr {$x - 0.2}] 0 [expr {$x + 0.2}] 0.6
 }
 
 # only the gds is written, since the renamed devices have no .mag of their own
