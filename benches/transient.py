@@ -9,6 +9,11 @@ import sys
 from pathlib import Path
 
 WAVES = "waves.txt"
+NODES = "nodes.txt"
+NETLIST = "cells.spice"
+DECK = "run.sp"
+TOP = "sugarbias"
+INSTANCE = "xdut"
 SINKS = [f"snk{k}" for k in range(8)]
 SOURCES = [f"src{k}" for k in range(8)]
 OUTPUTS = SINKS + SOURCES
@@ -16,6 +21,13 @@ SU = "v(xdut.xcore.su)"
 
 # the extracted top flattens the start-up node of the core into a net of its own
 EXTRACTED_NAMES = {"v(xdut.xcore_su)": SU}
+
+# pins driven from the logic supply, so judged against vlogic rather than the generator's rails
+LOGIC_PINS = {"PD", "TRIM0", "TRIM1", "TRIM2", "TRIM3"}
+GROUND = {"0", "gnd"}
+TRANSISTOR = re.compile(r"sky130_fd_pr__(special_)?[np]fet\w*", re.I)
+KIT_DEVICE = re.compile(r"sky130_fd_pr__\w+", re.I)
+TERMINALS = ("drain", "gate", "source", "bulk")
 
 # a running output outside this window is a dead or a runaway generator
 LOWEST = 3e-6
@@ -64,7 +76,11 @@ def read_waves(path):
     if not text.endswith("\n"):
         raise WaveError(f"{path} ends inside a row")
     lines = [line for line in text.split("\n") if line.strip()]
-    names = [EXTRACTED_NAMES.get(name.lower(), name.lower()) for name in lines[0].split()]
+    header = [EXTRACTED_NAMES.get(name.lower(), name.lower()) for name in lines[0].split()]
+
+    # wrdata of every vector writes the time scale a second time
+    kept = [k for k, name in enumerate(header) if k == 0 or name != "time"]
+    names = [header[k] for k in kept]
     if len(set(names)) < len(names):
         raise WaveError(f"{path} names a vector twice")
     if len(names) < 2 or names[0] != "time":
@@ -73,10 +89,10 @@ def read_waves(path):
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         fields = line.split()
-        if len(fields) != len(names):
-            raise WaveError(f"{path}, line {number}: {len(fields)} values for {len(names)} columns")
+        if len(fields) != len(header):
+            raise WaveError(f"{path}, line {number}: {len(fields)} values for {len(header)} columns")
         try:
-            row = [float(field) for field in fields]
+            row = [float(fields[k]) for k in kept]
         except ValueError:
             raise WaveError(f"{path}, line {number}: '{line.strip()[:60]}' is not a row of numbers") from None
         if not all(map(math.isfinite, row)):
@@ -304,6 +320,195 @@ def excursion(waves):
     return [("su_high", max(0.0, high)), ("su_low", max(0.0, low))]
 
 
+def spice_lines(path):
+    """The statements of a SPICE file in lower case, continuations joined and comments dropped."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path} does not exist")
+    statements = []
+    for line in path.read_text(errors="replace").lower().split("\n"):
+        line = re.split(r"\s[$;]", line)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not statements:
+                raise WaveError(f"{path} starts with a continuation line")
+            statements[-1] += " " + line[1:]
+        else:
+            statements.append(line.strip())
+    return statements
+
+
+def connections(statement):
+    """Name, nodes and the model or subcircuit of an element line, with its parameters left off."""
+    # quoted and braced expressions may hold spaces, so they go before the line is split
+    bare = re.sub(r"\s*=\s*", "=", re.sub(r"'[^']*'|\{[^}]*\}", "", statement))
+    words = bare.split()
+    words = words[:next((k for k, word in enumerate(words) if "=" in word), len(words))]
+    return words[0], words[1:-1], words[-1] if len(words) > 1 else ""
+
+
+def read_subcircuits(path):
+    subcircuits, current = {}, None
+    for statement in spice_lines(path):
+        words = statement.split()
+        if words[0] == ".subckt":
+            if current is not None:
+                raise WaveError(f"{path}: .subckt {words[1]} opens inside {current}")
+            current = words[1]
+            ports = [word for word in words[2:] if "=" not in word and word != "params:"]
+            subcircuits[current] = (ports, [])
+        elif words[0] == ".ends":
+            if current is None:
+                raise WaveError(f"{path}: .ends outside a subcircuit")
+            current = None
+        elif current is not None and not statement.startswith("."):
+            subcircuits[current][1].append(statement)
+    if current is not None:
+        raise WaveError(f"{path}: subcircuit {current} has no .ends")
+    return subcircuits
+
+
+def instance_nets(path, instance, top):
+    """The deck's nets on the instance line of the generator."""
+    for statement in spice_lines(path):
+        name, nets, cell = connections(statement)
+        if name == instance:
+            if cell != top:
+                raise WaveError(f"{path}: {instance} is a {cell}, not a {top}")
+            return nets
+    raise WaveError(f"{path} has no instance {instance}")
+
+
+class Generator:
+    """Transistors, nets and resistor links of the generator, flattened to the names that ngspice gives them."""
+
+    def __init__(self):
+        self.transistors = {}
+        self.nodes = set()
+        self.links = []
+        self.ports = {}
+
+    def logic_nets(self):
+        """The logic pins' nets and every net that they reach through resistors alone, short of the rails."""
+        rails = {self.ports["VDD"], self.ports["VSS"]}
+        found = {self.ports[pin] for pin in LOGIC_PINS if pin in self.ports}
+        grown = True
+        while grown:
+            grown = False
+            for ends in self.links:
+                new = set(ends) - found - rails
+                if new and found & set(ends):
+                    found |= new
+                    grown = True
+        return found
+
+
+def flatten(subcircuits, cell, nets, prefix, generator):
+    ports, statements = subcircuits[cell]
+    if len(nets) != len(ports):
+        raise WaveError(f"{prefix} connects {len(nets)} nets to the {len(ports)} ports of {cell}")
+    local = dict(zip(ports, nets))
+
+    def net(name):
+        return "0" if name in GROUND else local.get(name, f"{prefix}.{name}")
+
+    for statement in statements:
+        name, pins, model = connections(statement)
+        kind = name[0]
+        if kind == "x" and model in subcircuits:
+            flatten(subcircuits, model, [net(pin) for pin in pins], f"{prefix}.{name}", generator)
+            continue
+        if kind in "xm" and TRANSISTOR.fullmatch(model):
+            if len(pins) != 4:
+                raise WaveError(f"transistor {prefix}.{name} has {len(pins)} terminals, not 4")
+            generator.transistors[f"{prefix}.{name}"] = [net(pin) for pin in pins]
+        elif kind == "x" and KIT_DEVICE.fullmatch(model) or kind in "rcd":
+            pins = pins if kind == "x" else [*pins, model][:2]
+            if kind == "r" or kind == "x" and "__res" in model:
+                generator.links.append((net(pins[0]), net(pins[1])))
+        else:
+            raise WaveError(f"{prefix}.{name} is neither a kit device nor a subcircuit of the netlist ({model or 'no model'})")
+        generator.nodes.update(net(pin) for pin in pins)
+
+
+def read_generator(folder):
+    """The generator as simulated, from the run's netlist and the instance line of its deck."""
+    subcircuits = read_subcircuits(Path(folder) / NETLIST)
+    if TOP not in subcircuits:
+        raise WaveError(f"{Path(folder) / NETLIST} does not define {TOP}")
+    nets = instance_nets(Path(folder) / DECK, INSTANCE, TOP)
+    generator = Generator()
+    flatten(subcircuits, TOP, nets, INSTANCE, generator)
+    if not generator.transistors:
+        raise WaveError(f"{TOP} holds no transistor")
+    generator.ports = dict(zip((port.upper() for port in subcircuits[TOP][0]), nets))
+    return generator
+
+
+def node_voltages(waves, nets):
+    """Each net's voltage over the run, ground as zeros; a net that the waves lack stops the figure."""
+    bare = {re.sub(r"^v\((.*)\)$", r"\1", name): name for name in waves.names}
+    missing = sorted(net for net in nets if net not in GROUND and net not in bare)
+    if missing:
+        raise WaveError(f"{waves.where} has no voltage of {', '.join(missing[:5])}" + " and more" * (len(missing) > 5))
+    zeros = [0.0] * len(waves.times)
+    return {net: zeros if net in GROUND else waves[bare[net]] for net in nets}
+
+
+def device_voltage(waves, transistors):
+    """Largest voltage between any two terminals of any transistor, with where and when it occurs."""
+    voltages = node_voltages(waves, {net for nets in transistors.values() for net in nets})
+    worst, where, checked = -math.inf, None, set()
+    for name, nets in sorted(transistors.items()):
+        key = tuple(sorted(set(nets)))
+        if key in checked:
+            continue
+        checked.add(key)
+        if len(key) == 1:
+            found = (0.0, 0)
+        else:
+            found = max((max(values) - min(values), k) for k, values in enumerate(zip(*(voltages[net] for net in key))))
+        if found[0] > worst:
+            worst, where = found[0], (name, nets, found[1])
+    name, nets, k = where
+    levels = [voltages[net][k] for net in nets]
+    high, low = TERMINALS[levels.index(max(levels))], TERMINALS[levels.index(min(levels))]
+    return worst, f"{worst:.4g} V from {high} to {low} of {name} ({' '.join(nets)}) at {1e6 * waves.times[k]:.6g} us"
+
+
+def node_excursion(waves, generator):
+    """Largest excursion of any node below the generator's VSS or above its VDD, zero while all stay inside."""
+    supply, ground = generator.ports["VDD"], generator.ports["VSS"]
+    judged = sorted(generator.nodes - {supply, ground} - generator.logic_nets())
+    voltages = node_voltages(waves, [supply, ground, *judged])
+    worst, where = 0.0, "every node stays within the rails"
+    for net in judged:
+        values = voltages[net]
+        above = max((value - vdd, k) for k, (value, vdd) in enumerate(zip(values, voltages[supply])))
+        below = max((vss - value, k) for k, (value, vss) in enumerate(zip(values, voltages[ground])))
+        for (value, k), side in ((above, "above VDD"), (below, "below VSS")):
+            if value > worst:
+                worst, where = value, f"{value:.4g} V {side} at {net} at {1e6 * waves.times[k]:.6g} us"
+    return worst, where
+
+
+def stress(folder, voltages=True, excursions=True):
+    """Figures of overstress from every node of the run, and a line on where each worst lies."""
+    generator = read_generator(folder)
+    waves = read_waves(Path(folder) / NODES)
+    figures, notes = [], []
+    if voltages:
+        worst, where = device_voltage(waves, generator.transistors)
+        figures.append(("device_voltage", worst))
+        notes.append(f"device_voltage: {where}")
+    if excursions:
+        worst, where = node_excursion(waves, generator)
+        figures.append(("excursion", worst))
+        notes.append(f"excursion: {where}")
+    return figures, notes
+
+
 def banks(waves, start, stop):
     currents = {name: average(waves, values, start, stop) for name, values in held(waves).items()}
 
@@ -382,6 +587,8 @@ def parser():
     kind.add_argument("--early", type=span, required=True)
     kind.add_argument("--final", type=span, required=True)
     kind.add_argument("--startup", action="store_true", help="the deck saves the start-up node for su_high and su_low")
+    kind.add_argument("--device-voltage", action="store_true", help=f"the deck writes every node to {NODES}")
+    kind.add_argument("--excursion", action="store_true", help=f"the deck writes every node to {NODES}")
 
     kind = kinds.add_parser("powerdown")
     kind.add_argument("--running", type=span, required=True)
@@ -392,6 +599,8 @@ def parser():
     kind.add_argument("--ripple", type=span, action="append", default=[])
     kind.add_argument("--threshold", action="store_true", help="the deck has the threshold reference for vbp_on")
     kind.add_argument("--startup", action="store_true", help="the deck saves the start-up node for su_high and su_low")
+    kind.add_argument("--device-voltage", action="store_true", help=f"the deck writes every node to {NODES}")
+    kind.add_argument("--excursion", action="store_true", help=f"the deck writes every node to {NODES}")
 
     kind = kinds.add_parser("restart")
     kind.add_argument("--running", type=span, required=True)
@@ -400,6 +609,7 @@ def parser():
     kind = kinds.add_parser("brownout")
     kind.add_argument("--running", type=span, required=True)
     kind.add_argument("--dip", nargs=3, action="append", required=True, metavar=("LABEL", "RETURN", "BACK"))
+    kind.add_argument("--device-voltage", action="store_true", help=f"the deck writes every node to {NODES}")
 
     kind = kinds.add_parser("banks")
     kind.add_argument("--window", type=span, required=True)
@@ -468,13 +678,19 @@ def main(argv=None):
         folder = os.environ.get("SIGNOFF_DIR", "")
         if not folder:
             raise WaveError("SIGNOFF_DIR is not set")
-        results = figures(options, read_waves(Path(folder) / WAVES))
+        results, notes = figures(options, read_waves(Path(folder) / WAVES)), []
+        voltages, excursions = getattr(options, "device_voltage", False), getattr(options, "excursion", False)
+        if voltages or excursions:
+            found, notes = stress(folder, voltages, excursions)
+            results += found
     except WaveError as error:
         print(f"transient: {error}", file=sys.stderr)
         return 1
 
     for name, value in results:
         print(f"{name} = {value:.6g}")
+    for note in notes:
+        print(note)
     return 0
 
 

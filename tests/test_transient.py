@@ -611,6 +611,145 @@ class Excursion(unittest.TestCase):
                 transient.read_waves(Path(folder, "waves.txt"))
 
 
+# stress: the generator of tests/cases/transient/stress_cells.spice, run from 0 to 10 us
+STRESS_NODES = ["vdd", "pd", "xdut.pdf", "xdut.mid", "out", "xdut.k"]
+
+
+def stress_run(shapes=None, names=STRESS_NODES):
+    times = grid(10 * U, 0.1 * U)
+    shapes = {"vdd": [(0, 1.8)], "out": [(0, 1.0)]} | (shapes or {})
+    return waves(times, {name: pwl(times, shapes.get(name, [(0, 0)])) for name in names})
+
+
+def stress_folder(folder, data, cells="stress_cells.spice", deck="stress_run.sp"):
+    folder = Path(folder)
+    if cells:
+        shutil.copy(CASES / cells, folder / transient.NETLIST)
+    if deck:
+        shutil.copy(CASES / deck, folder / transient.DECK)
+    if data is not None:
+        write(folder / transient.NODES, data)
+    return folder
+
+
+def pulse(level, start, stop=None):
+    stop = stop if stop is not None else start + 0.5 * U
+    return [(0, 0), (start - 0.1 * U, 0), (start, level), (stop, level), (stop + 0.1 * U, 0)]
+
+
+class Stress(unittest.TestCase):
+    def figures(self, data, **files):
+        with tempfile.TemporaryDirectory() as folder:
+            figures, notes = transient.stress(stress_folder(folder, data, **files))
+        return named(figures), notes
+
+    def test_generator(self):
+        with tempfile.TemporaryDirectory() as folder:
+            found = transient.read_generator(stress_folder(folder, None))
+        self.assertEqual(found.transistors, {
+            "xdut.xinput.xmp": ["xdut.mid", "xdut.pdf", "vdd", "vdd"],
+            "xdut.xinput.xmn": ["xdut.mid", "xdut.pdf", "0", "0"],
+            "xdut.xmcap": ["vdd", "xdut.mid", "vdd", "vdd"],
+            "xdut.xmout": ["out", "xdut.mid", "xdut.k", "0"],
+            "xdut.xmtail": ["xdut.k", "vdd", "0", "0"]})
+        self.assertEqual(found.nodes, {"vdd", "0", "pd", "xdut.pdf", "xdut.mid", "out", "xdut.k"})
+        self.assertEqual(found.ports, {"VDD": "vdd", "VSS": "0", "PD": "pd", "OUT": "out"})
+        self.assertEqual(found.logic_nets(), {"pd", "xdut.pdf"})
+
+    def test_extracted_generator(self):
+        with tempfile.TemporaryDirectory() as folder:
+            found = transient.read_generator(stress_folder(folder, None, cells="stress_flat.spice"))
+        self.assertEqual(found.transistors["xdut.x2"], ["out", "xdut.xcore_pdb", "0", "0"])
+        self.assertEqual(len(found.transistors), 3)
+        self.assertEqual(found.nodes, {"vdd", "0", "pd", "out", "xdut.xcore_pdb", "xdut.net_1_2_3"})
+        self.assertEqual(found.logic_nets(), {"pd"})
+
+    def test_known_answer(self):
+        # k dips to -0.35 V at 5 us while vdd, on the tail's gate, sits at 1.8 V
+        figures, notes = self.figures(stress_run({"xdut.k": pulse(-0.35, 5 * U)}))
+        self.assertAlmostEqual(figures["device_voltage"], 2.15, places=9)
+        self.assertAlmostEqual(figures["excursion"], 0.35, places=9)
+        self.assertIn("from gate to drain of xdut.xmtail", notes[0])
+        self.assertIn("below VSS at xdut.k", notes[1])
+
+    def test_same_time_only(self):
+        # out at 1.9 V and k at -0.3 V never meet, so the output device sees 1.9 V at most
+        figures, _ = self.figures(stress_run({"out": pulse(1.9, 2 * U), "xdut.k": pulse(-0.3, 6 * U)}))
+        self.assertAlmostEqual(figures["device_voltage"], 2.1, places=9)
+        together, _ = self.figures(stress_run({"out": pulse(1.9, 2 * U), "xdut.k": pulse(-0.3, 2 * U)}))
+        self.assertAlmostEqual(together["device_voltage"], 2.2, places=9)
+
+    def test_worst_in_both_orders(self):
+        first, _ = self.figures(stress_run({"xdut.k": pulse(-0.35, 2 * U), "xdut.mid": pulse(2.0, 6 * U)}))
+        second, _ = self.figures(stress_run({"xdut.k": pulse(-0.2, 6 * U), "xdut.mid": pulse(2.15, 2 * U)}))
+        self.assertAlmostEqual(first["excursion"], 0.35, places=9)
+        self.assertAlmostEqual(second["excursion"], 0.35, places=9)
+        self.assertAlmostEqual(first["device_voltage"], 2.15, places=9)
+        self.assertAlmostEqual(second["device_voltage"], 2.15, places=9)
+
+    def test_against_the_moving_supply(self):
+        # mid follows 0.2 V above a supply that ramps to 1.8 V, and ends 0.1 V above it
+        ramp = [(0, 0), (1 * U, 1.8)]
+        figures, _ = self.figures(stress_run({"vdd": ramp, "out": ramp, "xdut.mid": [(0, 0.2), (1 * U, 2.0), (2 * U, 1.9)]}))
+        self.assertAlmostEqual(figures["excursion"], 0.2, places=9)
+
+    def test_logic_input_above_the_supply(self):
+        # PD from a 2.2 V logic supply counts across the input stage but not as an excursion
+        high = pulse(2.2, 3 * U)
+        figures, notes = self.figures(stress_run({"pd": high, "xdut.pdf": high}))
+        self.assertAlmostEqual(figures["device_voltage"], 2.2, places=9)
+        self.assertEqual(figures["excursion"], 0)
+        self.assertIn("xdut.xinput", notes[0])
+
+    def test_inside_the_rails(self):
+        figures, notes = self.figures(stress_run({"xdut.mid": pulse(1.8, 3 * U)}))
+        self.assertAlmostEqual(figures["device_voltage"], 1.8, places=9)
+        self.assertEqual(figures["excursion"], 0)
+        self.assertIn("within the rails", notes[1])
+
+    def test_extracted_names(self):
+        names = ["vdd", "pd", "out", "xdut.xcore_pdb", "xdut.net_1_2_3"]
+        data = stress_run({"xdut.xcore_pdb": [(0, 1.8)], "out": pulse(2.05, 4 * U)}, names)
+        figures, _ = self.figures(data, cells="stress_flat.spice")
+        self.assertAlmostEqual(figures["device_voltage"], 2.05, places=9)
+        self.assertAlmostEqual(figures["excursion"], 0.25, places=9)
+
+    def test_repeated_scale(self):
+        data = transient.read_waves(CASES / "stress_nodes.txt")
+        self.assertEqual(data.names, ["time", "vdd", "xdut.k", "vsupply#branch"])
+        self.assertEqual(data["xdut.k"][1], -0.25)
+
+    def test_wrapped_names(self):
+        data = stress_run({"xdut.k": pulse(-0.35, 5 * U)})
+        data.names = ["time"] + [f"v({name})" for name in data.names[1:]]
+        data.columns = {new: data.columns[old] for new, old in zip(data.names, ["time", *STRESS_NODES])}
+        figures, _ = self.figures(data)
+        self.assertAlmostEqual(figures["excursion"], 0.35, places=9)
+
+    def test_missing_device_net(self):
+        data = stress_run(names=[name for name in STRESS_NODES if name != "xdut.k"])
+        with self.assertRaises(transient.WaveError) as raised:
+            self.figures(data)
+        self.assertIn("xdut.k", str(raised.exception))
+
+    def test_bad_inputs(self):
+        for files, words in (({"cells": None}, "cells.spice does not exist"),
+                             ({"deck": None}, "run.sp does not exist"),
+                             ({"cells": "stress_unknown.spice"}, "xdut.xmissing"),
+                             ({"cells": "stress_terminals.spice"}, "3 terminals"),
+                             ({"cells": "stress_open.spice"}, "no .ends"),
+                             ({"cells": "small.txt"}, "does not define sugarbias"),
+                             ({"deck": "stress_ports.sp"}, "3 nets to the 4 ports")):
+            with self.subTest(files=files), self.assertRaises(transient.WaveError) as raised:
+                self.figures(stress_run(), **files)
+            self.assertIn(words, str(raised.exception))
+
+    def test_missing_waves(self):
+        with tempfile.TemporaryDirectory() as folder, self.assertRaises(transient.WaveError) as raised:
+            transient.stress(stress_folder(folder, None))
+        self.assertIn("nodes.txt does not exist", str(raised.exception))
+
+
 class Command(unittest.TestCase):
     POST = ["ramp", "--event", "1u", "--early", "30u:34u", "--final", "36u:40u"]
 
@@ -660,6 +799,37 @@ class Command(unittest.TestCase):
             done = self.run_script(self.POST, folder)
         self.assertNotEqual(done.returncode, 0)
         self.assertNotIn("settle", done.stdout)
+
+    def test_stress_figures(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(Path(folder, "waves.txt"), ramp_run())
+            stress_folder(folder, stress_run({"xdut.k": pulse(-0.35, 5 * U)}))
+            done = self.run_script([*self.POST, "--device-voltage", "--excursion"], folder)
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertIn("device_voltage = 2.15\n", done.stdout)
+        self.assertIn("excursion = 0.35\n", done.stdout)
+        self.assertIn("device_voltage: 2.15 V from gate to drain of xdut.xmtail", done.stdout)
+        self.assertNotRegex(done.stdout, r"(?m)^\S+: .*=")
+
+    def test_stress_inputs_missing(self):
+        for removed in (transient.NODES, transient.NETLIST, transient.DECK):
+            with self.subTest(removed=removed), tempfile.TemporaryDirectory() as folder:
+                write(Path(folder, "waves.txt"), ramp_run())
+                stress_folder(folder, stress_run())
+                Path(folder, removed).unlink()
+                done = self.run_script([*self.POST, "--device-voltage"], folder)
+                self.assertNotEqual(done.returncode, 0)
+                self.assertIn(removed, done.stderr)
+                self.assertEqual(done.stdout, "")
+
+    def test_stress_net_missing(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(Path(folder, "waves.txt"), ramp_run())
+            stress_folder(folder, stress_run(names=[name for name in STRESS_NODES if name != "xdut.mid"]))
+            done = self.run_script([*self.POST, "--excursion"], folder)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("xdut.mid", done.stderr)
+        self.assertEqual(done.stdout, "")
 
     def test_bad_files(self):
         for case in ("truncated", "short_row", "garbled", "nan", "backwards", "no_header", "empty"):
@@ -740,6 +910,20 @@ class Decks(unittest.TestCase):
 
                 stop = transient.seconds(re.search(r"(?m)^tran \S+ (\S+)", control)[1])
                 self.assertLessEqual(max(times_of(options)), stop * (1 + 1e-9))
+
+    def test_stress_decks_write_every_node(self):
+        stressed = set()
+        for name, deck, post in deck_posts():
+            options = transient.arguments(post[2:])
+            if not (getattr(options, "device_voltage", False) or getattr(options, "excursion", False)):
+                continue
+            stressed.add(name)
+            with self.subTest(bench=name):
+                control = re.search(r"(?ms)^\.control\n(.*?)^\.endc", deck)[1]
+                self.assertRegex(control, r"(?m)^save all$")
+                self.assertRegex(control, rf"(?m)^wrdata {re.escape(transient.NODES)} all$")
+                self.assertRegex(deck, r"(?m)^xdut ")
+        self.assertEqual(stressed, {"ramp_1us", "pd_release", "brownout"})
 
     def test_decks_print_none_of_the_moved_figures(self):
         for name, deck, _ in deck_posts():
