@@ -6,7 +6,7 @@
 .include ../build/netlist/sugarbias_powerdown.spice
 
 .subckt sugarbias_core VDD VSS PD VBN VCN VBP
-xbeta VDD VSS VBN VBP VCN VCR vr sugarbias_beta
+xbeta VDD VSS VBN VBP VCN VCR vr pdi sugarbias_beta
 xres vr VSS sugarbias_resistor
 xcascode VDD VSS VBP VCN VCR sugarbias_cascode
 xstartup VDD VSS pdi VBN VBP VCN su sugarbias_startup

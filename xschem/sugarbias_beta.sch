@@ -11,6 +11,7 @@ C {iopin.sym} -600 -340 0 0 {name=p4 lab=VBP}
 C {iopin.sym} -600 -320 0 0 {name=p5 lab=VCN}
 C {iopin.sym} -600 -300 0 0 {name=p6 lab=VCR}
 C {iopin.sym} -600 -280 0 0 {name=p7 lab=VR}
+C {iopin.sym} -600 -260 0 0 {name=p8 lab=PDI}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -300 0 0 {name=M3_1 W=111 L=5 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -195,3 +196,37 @@ C {lab_pin.sym} 520 -270 0 1 {name=l86 lab=VDD}
 C {lab_pin.sym} 480 -300 0 0 {name=l87 lab=VDD}
 C {lab_pin.sym} 520 -300 0 1 {name=l88 lab=VDD}
 T {pfet group end dummies} -440 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=MCP3 W=10 L=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -330 0 1 {name=l89 lab=VDD}
+C {lab_pin.sym} 720 -270 0 1 {name=l90 lab=VDD}
+C {lab_pin.sym} 680 -300 0 0 {name=l91 lab=P3}
+C {lab_pin.sym} 720 -300 0 1 {name=l92 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -300 0 0 {name=MCP4 W=10 L=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -330 0 1 {name=l93 lab=VDD}
+C {lab_pin.sym} 820 -270 0 1 {name=l94 lab=VDD}
+C {lab_pin.sym} 780 -300 0 0 {name=l95 lab=P4}
+C {lab_pin.sym} 820 -300 0 1 {name=l96 lab=VDD}
+T {MCP3, MCP4: about 0.9 pF each, so M3 and M4 cannot pull their drains below VSS as VBP falls at start-up} 660 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -40 0 0 {name=MCN1 W=0.42 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -70 0 1 {name=l97 lab=N1}
+C {lab_pin.sym} 720 -10 0 1 {name=l98 lab=VSS}
+C {lab_pin.sym} 680 -40 0 0 {name=l99 lab=PDI}
+C {lab_pin.sym} 720 -40 0 1 {name=l100 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -40 0 0 {name=MCN2 W=0.42 L=0.5 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -70 0 1 {name=l101 lab=N2}
+C {lab_pin.sym} 820 -10 0 1 {name=l102 lab=VSS}
+C {lab_pin.sym} 780 -40 0 0 {name=l103 lab=PDI}
+C {lab_pin.sym} 820 -40 0 1 {name=l104 lab=VSS}
+T {MCN1, MCN2: hold N1 and N2 at VSS under power-down, where M2C would otherwise see VBP at VDD over a negative N2} 660 -120 0 0 0.2 0.2 {}

@@ -102,3 +102,37 @@ C {lab_pin.sym} 20 120 0 0 {name=l121 lab=BL7}
 C {lab_pin.sym} 20 180 0 0 {name=l122 lab=VSS}
 C {lab_pin.sym} 0 150 0 0 {name=l123 lab=VSS}
 T {RB: about 650 kOhm from VCN to VSS, so VCN and the leaker gate fall within microseconds when the supply collapses} -420 220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -300 0 0 {name=MCP5 W=10 L=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -330 0 1 {name=l124 lab=VDD}
+C {lab_pin.sym} 420 -270 0 1 {name=l125 lab=VDD}
+C {lab_pin.sym} 380 -300 0 0 {name=l126 lab=P5}
+C {lab_pin.sym} 420 -300 0 1 {name=l127 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -300 0 0 {name=MCP6 W=10 L=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 -330 0 1 {name=l128 lab=VDD}
+C {lab_pin.sym} 520 -270 0 1 {name=l129 lab=VDD}
+C {lab_pin.sym} 480 -300 0 0 {name=l130 lab=P6}
+C {lab_pin.sym} 520 -300 0 1 {name=l131 lab=VDD}
+T {MCP5, MCP6: about 0.9 pF each, so M5 and M6 cannot pull their drains below VSS as VBP falls at start-up} 360 -380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -40 0 0 {name=MCVN W=10 L=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 -70 0 1 {name=l132 lab=VDD}
+C {lab_pin.sym} 420 -10 0 1 {name=l133 lab=VDD}
+C {lab_pin.sym} 380 -40 0 0 {name=l134 lab=VCN}
+C {lab_pin.sym} 420 -40 0 1 {name=l135 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -40 0 0 {name=MCVR W=20 L=10 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 520 -70 0 1 {name=l136 lab=VDD}
+C {lab_pin.sym} 520 -10 0 1 {name=l137 lab=VDD}
+C {lab_pin.sym} 480 -40 0 0 {name=l138 lab=VCR}
+C {lab_pin.sym} 520 -40 0 1 {name=l139 lab=VDD}
+T {MCVN, MCVR: inverted while VCN and VCR are low, so the falling VBP and the clamp release cannot pull them below VSS} 360 20 0 0 0.2 0.2 {}
