@@ -43,7 +43,6 @@ vsense follower isnk0 0
 * sink 0 is averaged because trapezoidal integration can leave a source's current ringing
 .meas tran isink0 avg i(vsense) from={settled} to={stop}
 .meas tran vsink0 find v(follower) at={stop}
-.end
 """
 
 JUNCTIONS = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
@@ -52,10 +51,10 @@ JUNCTIONS = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' 
 
 
 
-def deck(title, setup, netlist):
+def deck(title, setup, netlist, logic=LOGIC, control=()):
     holds = [f"vsnk{k} isnk{k} 0 0.9" for k in range(1, 8)] + [f"vsrc{k} isrc{k} 0 0.9" for k in range(8)]
-    body = BENCH.format(holds="\n".join(holds), logic=LOGIC, junctions=JUNCTIONS, stop=STOP, settled=SETTLED)
-    return "\n".join([title, *setup, *includes(netlist, TOP), "", body])
+    body = BENCH.format(holds="\n".join(holds), logic=logic, junctions=JUNCTIONS, stop=STOP, settled=SETTLED)
+    return "\n".join([title, *setup, *includes(netlist, TOP), "", body + "\n".join([*control, ".end", ""])])
 
 
 def corner_deck(header, netlist):
@@ -114,21 +113,26 @@ def figures(corner_log, typical_log):
     return [("gm", gm), ("gm_typ", gm_typical), ("isink0", isink0 * 1e6), ("vsink0", vsink0), ("gm_dev", deviation(gm, gm_typical))]
 
 
+def surroundings():
+    """The header, netlist, run folder and kit root that signoff gives a command bench."""
+    header, netlist = Path(setting("SIGNOFF_HEADER")), Path(setting("SIGNOFF_NETLIST"))
+    folder, pdk_root = Path(setting("SIGNOFF_DIR")), setting("PDK_ROOT")
+    for path in (header, netlist, TOP):
+        if not path.is_file():
+            raise BenchError(f"{path} does not exist")
+    if not re.search(r"(?im)^\.subckt\s+sky130_fd_sc_hd__buf_1\s", netlist.read_text(errors="replace")):
+        raise BenchError(f"{netlist} holds no sky130_fd_sc_hd__buf_1, which drives PD")
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # ngspice reads .spiceinit from its working folder when signoff gives none
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        (folder / ".spiceinit").write_text(SPICEINIT)
+    return header, netlist, folder, pdk_root
+
+
 def main():
     try:
-        header, netlist = Path(setting("SIGNOFF_HEADER")), Path(setting("SIGNOFF_NETLIST"))
-        folder, pdk_root = Path(setting("SIGNOFF_DIR")), setting("PDK_ROOT")
-        for path in (header, netlist, TOP):
-            if not path.is_file():
-                raise BenchError(f"{path} does not exist")
-        if not re.search(r"(?im)^\.subckt\s+sky130_fd_sc_hd__buf_1\s", netlist.read_text(errors="replace")):
-            raise BenchError(f"{netlist} holds no sky130_fd_sc_hd__buf_1, which drives PD")
-        folder.mkdir(parents=True, exist_ok=True)
-
-        # ngspice reads .spiceinit from its working folder when signoff gives none
-        if not os.environ.get("SPICE_USERINIT_DIR"):
-            (folder / ".spiceinit").write_text(SPICEINIT)
-
+        header, netlist, folder, pdk_root = surroundings()
         corner, typical = folder / "gm_corner.sp", folder / "gm_typical.sp"
         corner.write_text(corner_deck(header.resolve(), netlist.resolve()))
         # the typical run takes the corner's simulator options, so that only the corner differs
