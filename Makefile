@@ -19,7 +19,7 @@ JOBS ?= $(shell nproc)
 SIGNOFF := signoff
 comma := ,
 
-.PHONY: all netlists layout pictures main test signoff check devices margins crossings loop plots model-parameters clean
+.PHONY: all netlists layout pictures main test signoff check devices margins crossings loop plots model-parameters trim-mismatch clean
 
 all: netlists layout
 
@@ -112,6 +112,19 @@ loop: netlists
 	@status=0; \
 	$(SIGNOFF) sim benches/schematic.toml loop --corner tt,slow,fast --schematic -j $(JOBS) --out build/loop || status=1; \
 	$(PYTHON) benches/loop.py table build/loop/spec/loop || status=1; \
+	exit $$status
+
+# trim search on mismatch samples at the extreme corners, a record outside the sign-off;
+# TRIM_FLAGS=--schematic runs it on the schematic until the drawn top has the trim
+TRIM_CORNERS := slow,fast
+TRIM_SAMPLES := 40
+TRIM_FLAGS ?=
+
+trim-mismatch: netlists layout
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) trim --corner $(TRIM_CORNERS) --samples $(TRIM_SAMPLES) $(TRIM_FLAGS) -j 3 \
+	  --out build/trim_mismatch || status=1; \
+	$(PYTHON) benches/trim_mismatch.py build/trim_mismatch --corners $(TRIM_CORNERS) --samples $(TRIM_SAMPLES) || status=1; \
 	exit $$status
 
 # datasheet plots under doc/plots, from runs of their own under build/plots; the layout pictures stay with make pictures
