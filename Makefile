@@ -114,8 +114,8 @@ loop: netlists
 	$(PYTHON) benches/loop.py table build/loop/spec/loop || status=1; \
 	exit $$status
 
-# trim search on mismatch samples at the extreme corners, a record outside the sign-off;
-# TRIM_FLAGS=--schematic runs it on the schematic until the drawn top has the trim
+# trim search on mismatch samples at the extreme corners, kept out of the sign-off;
+# TRIM_FLAGS=--schematic runs it on the schematic
 TRIM_CORNERS := slow,fast
 TRIM_SAMPLES := 40
 TRIM_FLAGS ?=
