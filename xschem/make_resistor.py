@@ -4,14 +4,14 @@ from pathlib import Path
 
 FIXED = 19
 FIXED_SIZE = "W=1.41 L=0.6"
-SECTION_SIZE = "W=1.41 L=1.34"
+SECTION_SIZE = "W=1.41 L=1.48"
 PITCH = 100
 
 # the tempco-free heads of res_high_po are a fixed share of each segment, so many short
 # segments take the corner spread of R from -17% to about -15%
 
 # trim sections at the vss end, from the top: bit 3 is four segments in series, bit 2 two,
-# bit 1 one and bit 0 two in parallel, so half a section segment is the step of one code
+# bit 1 one and bit 0 two in parallel, so half a section segment (3.1% of R) is the step of one code
 SECTIONS = [
     ("RT3A", "TR3", "T3A"), ("RT3B", "T3A", "T3B"), ("RT3C", "T3B", "T3C"), ("RT3D", "T3C", "TR2"),
     ("RT2A", "TR2", "T2A"), ("RT2B", "T2A", "TR1"),

@@ -15,8 +15,8 @@ STAGES = [
     ({"W": 1, "L": 0.15, "nf": 1}, {"W": 0.5, "L": 0.15, "nf": 1}, "plain inverter, drives the switch gate"),
 ]
 
-# under 40 ohm at every corner with its source within 0.05 V of vss
-SWITCH = {"W": 30, "L": 0.15, "nf": 6}
+# 13 to 19 ohm over the corners, so the extra step where a carry closes a switch stays small
+SWITCH = {"W": 60, "L": 0.15, "nf": 12}
 
 PITCH_X = 240
 PITCH_Y = 320
@@ -40,7 +40,7 @@ def bit(sheet, k):
     sheet.transistor("nfet_01v8", f"MS{k}", SWITCH, 100 + len(STAGES) * PITCH_X, y + 50,
                      {"drain": f"TR{k}", "gate": f"SW{k}", "source": below, "body": "VSS"})
     if k == 0:
-        sheet.text("switch across its section, under 40 ohm at every corner",
+        sheet.text("switch across its section, under 20 ohm at every corner",
                    60 + len(STAGES) * PITCH_X, y - 80, 0.2)
 
 

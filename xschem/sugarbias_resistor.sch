@@ -91,43 +91,43 @@ C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=R19 W=1.41 L=0.6 model=res_hig
 C {lab_pin.sym} 1800 -30 0 0 {name=l58 lab=R18}
 C {lab_pin.sym} 1800 30 0 0 {name=l59 lab=TR3}
 C {lab_pin.sym} 1780 0 0 0 {name=l60 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1900 0 0 0 {name=RT3A W=1.41 L=1.34 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1900 0 0 0 {name=RT3A W=1.41 L=1.48 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1900 -30 0 0 {name=l61 lab=TR3}
 C {lab_pin.sym} 1900 30 0 0 {name=l62 lab=T3A}
 C {lab_pin.sym} 1880 0 0 0 {name=l63 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=RT3B W=1.41 L=1.34 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=RT3B W=1.41 L=1.48 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 -30 0 0 {name=l64 lab=T3A}
 C {lab_pin.sym} 2000 30 0 0 {name=l65 lab=T3B}
 C {lab_pin.sym} 1980 0 0 0 {name=l66 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2100 0 0 0 {name=RT3C W=1.41 L=1.34 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2100 0 0 0 {name=RT3C W=1.41 L=1.48 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2100 -30 0 0 {name=l67 lab=T3B}
 C {lab_pin.sym} 2100 30 0 0 {name=l68 lab=T3C}
 C {lab_pin.sym} 2080 0 0 0 {name=l69 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2200 0 0 0 {name=RT3D W=1.41 L=1.34 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2200 0 0 0 {name=RT3D W=1.41 L=1.48 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 -30 0 0 {name=l70 lab=T3C}
 C {lab_pin.sym} 2200 30 0 0 {name=l71 lab=TR2}
 C {lab_pin.sym} 2180 0 0 0 {name=l72 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2300 0 0 0 {name=RT2A W=1.41 L=1.34 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2300 0 0 0 {name=RT2A W=1.41 L=1.48 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2300 -30 0 0 {name=l73 lab=TR2}
 C {lab_pin.sym} 2300 30 0 0 {name=l74 lab=T2A}
 C {lab_pin.sym} 2280 0 0 0 {name=l75 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2400 0 0 0 {name=RT2B W=1.41 L=1.34 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2400 0 0 0 {name=RT2B W=1.41 L=1.48 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2400 -30 0 0 {name=l76 lab=T2A}
 C {lab_pin.sym} 2400 30 0 0 {name=l77 lab=TR1}
 C {lab_pin.sym} 2380 0 0 0 {name=l78 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2500 0 0 0 {name=RT1 W=1.41 L=1.34 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2500 0 0 0 {name=RT1 W=1.41 L=1.48 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2500 -30 0 0 {name=l79 lab=TR1}
 C {lab_pin.sym} 2500 30 0 0 {name=l80 lab=TR0}
 C {lab_pin.sym} 2480 0 0 0 {name=l81 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2600 0 0 0 {name=RT0A W=1.41 L=1.34 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2600 0 0 0 {name=RT0A W=1.41 L=1.48 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2600 -30 0 0 {name=l82 lab=TR0}
 C {lab_pin.sym} 2600 30 0 0 {name=l83 lab=VSS}
 C {lab_pin.sym} 2580 0 0 0 {name=l84 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2700 0 0 0 {name=RT0B W=1.41 L=1.34 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2700 0 0 0 {name=RT0B W=1.41 L=1.48 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2700 -30 0 0 {name=l85 lab=TR0}
 C {lab_pin.sym} 2700 30 0 0 {name=l86 lab=VSS}
 C {lab_pin.sym} 2680 0 0 0 {name=l87 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 2800 0 0 0 {name=RD2 W=1.41 L=1.34 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2800 0 0 0 {name=RD2 W=1.41 L=1.48 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2800 -30 0 0 {name=l88 lab=VSS}
 C {lab_pin.sym} 2800 30 0 0 {name=l89 lab=VSS}
 C {lab_pin.sym} 2780 0 0 0 {name=l90 lab=VSS}

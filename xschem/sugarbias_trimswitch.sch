@@ -128,9 +128,9 @@ C {lab_pin.sym} 600 230 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 600 200 0 1 {name=l24 lab=VSS}
 T {plain inverter, drives the switch gate} 540 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 150 0 0 {name=MS0
-W=30
+W=60
 L=0.15
-nf=6
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -145,7 +145,7 @@ C {lab_pin.sym} 840 120 0 1 {name=l25 lab=TR0}
 C {lab_pin.sym} 800 150 0 0 {name=l26 lab=SW0}
 C {lab_pin.sym} 840 180 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 840 150 0 1 {name=l28 lab=VSS}
-T {switch across its section, under 40 ohm at every corner} 780 20 0 0 0.2 0.2 {}
+T {switch across its section, under 20 ohm at every corner} 780 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 420 0 0 {name=MP1_1
 W=0.42
 L=1
@@ -255,9 +255,9 @@ C {lab_pin.sym} 560 520 0 0 {name=l50 lab=TRIMD1}
 C {lab_pin.sym} 600 550 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 600 520 0 1 {name=l52 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 820 470 0 0 {name=MS1
-W=30
+W=60
 L=0.15
-nf=6
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -381,9 +381,9 @@ C {lab_pin.sym} 560 840 0 0 {name=l78 lab=TRIMD2}
 C {lab_pin.sym} 600 870 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 600 840 0 1 {name=l80 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 820 790 0 0 {name=MS2
-W=30
+W=60
 L=0.15
-nf=6
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -507,9 +507,9 @@ C {lab_pin.sym} 560 1160 0 0 {name=l106 lab=TRIMD3}
 C {lab_pin.sym} 600 1190 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 600 1160 0 1 {name=l108 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 820 1110 0 0 {name=MS3
-W=30
+W=60
 L=0.15
-nf=6
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
