@@ -7,12 +7,12 @@ from make_banks import Sheet
 BITS = 4
 PORTS = ["VDD", "VSS"] + [f"TRIM{k}" for k in range(BITS)] + [f"TR{k}" for k in range(BITS)]
 
-# first stage long, so a TRIM level 0.36 V below VDD draws picoamperes, then two plain stages for
-# clean edges at the switch gate
+# first stage long, so a TRIM level 0.36 V below VDD draws picoamperes; the later stages at L 0.5
+# because eight off devices of L 0.15 leak 0.2 uA at ff and 85 C with PD asserted
 STAGES = [
     ({"W": 0.42, "L": 1, "nf": 1}, {"W": 0.42, "L": 1, "nf": 1}, "long channel, input from the logic supply"),
-    ({"W": 1, "L": 0.15, "nf": 1}, {"W": 0.5, "L": 0.15, "nf": 1}, "plain inverter"),
-    ({"W": 1, "L": 0.15, "nf": 1}, {"W": 0.5, "L": 0.15, "nf": 1}, "plain inverter, drives the switch gate"),
+    ({"W": 1, "L": 0.5, "nf": 1}, {"W": 0.5, "L": 0.5, "nf": 1}, "inverter"),
+    ({"W": 1, "L": 0.5, "nf": 1}, {"W": 0.5, "L": 0.5, "nf": 1}, "inverter, drives the switch gate"),
 ]
 
 # 13 to 19 ohm over the corners, so the extra step where a carry closes a switch stays small

@@ -91,11 +91,16 @@ C {sky130_fd_pr/nfet_01v8.sym} -200 0 0 0 {name=MCBN W=0.42 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 -30 0 1 {name=l39 lab=VBN}
+C {lab_pin.sym} -180 -30 0 1 {name=l39 lab=BNS}
 C {lab_pin.sym} -180 30 0 1 {name=l40 lab=VSS}
 C {lab_pin.sym} -220 0 0 0 {name=l41 lab=PDI}
 C {lab_pin.sym} -180 0 0 1 {name=l42 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} -280 -60 0 0 {name=RBN W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -280 -90 0 0 {name=l200 lab=VBN}
+C {lab_pin.sym} -280 -30 0 0 {name=l201 lab=BNS}
+C {lab_pin.sym} -300 -60 0 0 {name=l202 lab=VSS}
 T {MCBN: VBN falls first, while the cascodes still tie the nodes under the units to a driven net} -240 60 0 0 0.2 0.2 {}
+T {RBN: VBN falls over about 0.3 us, so M2's gate cannot kick VR below VSS} -240 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -100 -60 0 0 {name=RCN1 W=0.35 L=80 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -100 -90 0 0 {name=l43 lab=VCN}
 C {lab_pin.sym} -100 -30 0 0 {name=l44 lab=CN1}

@@ -55,7 +55,7 @@ C {lab_pin.sym} 120 200 0 1 {name=l8 lab=VSS}
 T {long channel, input from the logic supply} 60 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 340 100 0 0 {name=MP2_0
 W=1
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -73,7 +73,7 @@ C {lab_pin.sym} 360 130 0 1 {name=l11 lab=TRIMD0}
 C {lab_pin.sym} 360 100 0 1 {name=l12 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 340 200 0 0 {name=MN2_0
 W=0.5
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -89,10 +89,10 @@ C {lab_pin.sym} 360 170 0 1 {name=l13 lab=TRIMD0}
 C {lab_pin.sym} 320 200 0 0 {name=l14 lab=TRIMB0}
 C {lab_pin.sym} 360 230 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 360 200 0 1 {name=l16 lab=VSS}
-T {plain inverter} 300 20 0 0 0.2 0.2 {}
+T {inverter} 300 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 580 100 0 0 {name=MP3_0
 W=1
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -110,7 +110,7 @@ C {lab_pin.sym} 600 130 0 1 {name=l19 lab=SW0}
 C {lab_pin.sym} 600 100 0 1 {name=l20 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 580 200 0 0 {name=MN3_0
 W=0.5
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -126,7 +126,7 @@ C {lab_pin.sym} 600 170 0 1 {name=l21 lab=SW0}
 C {lab_pin.sym} 560 200 0 0 {name=l22 lab=TRIMD0}
 C {lab_pin.sym} 600 230 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} 600 200 0 1 {name=l24 lab=VSS}
-T {plain inverter, drives the switch gate} 540 20 0 0 0.2 0.2 {}
+T {inverter, drives the switch gate} 540 20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 820 150 0 0 {name=MS0
 W=60
 L=0.15
@@ -184,7 +184,7 @@ C {lab_pin.sym} 120 550 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 120 520 0 1 {name=l36 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 340 420 0 0 {name=MP2_1
 W=1
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -202,7 +202,7 @@ C {lab_pin.sym} 360 450 0 1 {name=l39 lab=TRIMD1}
 C {lab_pin.sym} 360 420 0 1 {name=l40 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 340 520 0 0 {name=MN2_1
 W=0.5
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -220,7 +220,7 @@ C {lab_pin.sym} 360 550 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 360 520 0 1 {name=l44 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 580 420 0 0 {name=MP3_1
 W=1
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -238,7 +238,7 @@ C {lab_pin.sym} 600 450 0 1 {name=l47 lab=SW1}
 C {lab_pin.sym} 600 420 0 1 {name=l48 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 580 520 0 0 {name=MN3_1
 W=0.5
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -310,7 +310,7 @@ C {lab_pin.sym} 120 870 0 1 {name=l63 lab=VSS}
 C {lab_pin.sym} 120 840 0 1 {name=l64 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 340 740 0 0 {name=MP2_2
 W=1
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -328,7 +328,7 @@ C {lab_pin.sym} 360 770 0 1 {name=l67 lab=TRIMD2}
 C {lab_pin.sym} 360 740 0 1 {name=l68 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 340 840 0 0 {name=MN2_2
 W=0.5
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -346,7 +346,7 @@ C {lab_pin.sym} 360 870 0 1 {name=l71 lab=VSS}
 C {lab_pin.sym} 360 840 0 1 {name=l72 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 580 740 0 0 {name=MP3_2
 W=1
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -364,7 +364,7 @@ C {lab_pin.sym} 600 770 0 1 {name=l75 lab=SW2}
 C {lab_pin.sym} 600 740 0 1 {name=l76 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 580 840 0 0 {name=MN3_2
 W=0.5
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -436,7 +436,7 @@ C {lab_pin.sym} 120 1190 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 120 1160 0 1 {name=l92 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 340 1060 0 0 {name=MP2_3
 W=1
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -454,7 +454,7 @@ C {lab_pin.sym} 360 1090 0 1 {name=l95 lab=TRIMD3}
 C {lab_pin.sym} 360 1060 0 1 {name=l96 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 340 1160 0 0 {name=MN2_3
 W=0.5
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -472,7 +472,7 @@ C {lab_pin.sym} 360 1190 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 360 1160 0 1 {name=l100 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 580 1060 0 0 {name=MP3_3
 W=1
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -490,7 +490,7 @@ C {lab_pin.sym} 600 1090 0 1 {name=l103 lab=SW3}
 C {lab_pin.sym} 600 1060 0 1 {name=l104 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 580 1160 0 0 {name=MN3_3
 W=0.5
-L=0.15
+L=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
