@@ -92,3 +92,48 @@ Model ready too early after a short PD pulse
 --------------------------------------------
 
 The first model took its release delay from a clean 4 us PD pulse, 1.5 to 2.8 us at the three corners. A PD pulse of a few tens of nanoseconds empties VBN and VCN but lifts VBP only part of the way, and the outputs then take up to 3.6 us, so the model gave full current while the transistors still carried a quarter of it. A supply drop with no hold did the same to the start delay. The model bench now times PD pulses of 10 ns to 1 us and supply drops of 0 to 10 us, and each delay is the longest of them.
+
+Power-down input leaking from a lower logic supply
+--------------------------------------------------
+
+With PD from a buffer on a logic supply of 1.62 V and VDD at 1.98 V, the first inverter of the power-down cell (pfet W 1 um, L 0.15 um) drew 3.5 uA at ff and 85 C, against the power-down row of 1 uA. A short pfet is far from off with its gate 0.36 V below its source. The first stage was made W 0.42 um and L 1 um, which draws 58 pA in the same state.
+
+Power-down leakage of the trim inverters
+----------------------------------------
+
+With the trim added, the power-down current at fast rose from 4 nA to 0.21 uA. The second and third inverters of each TRIM pin were drawn at L 0.15 um, and with full swing on their inputs the eight off devices still leak about 25 nA each at ff and 85 C. They were lengthened to L 0.5 um, which gives 4 nA for the whole generator again.
+
+Inner nodes of the leak path far below VSS
+------------------------------------------
+
+The nodes between the three series pfets of the leak path reached -11.45 V at PD release on the extracted top (-42 V on the schematic), because they had almost no capacitance of their own and the gate step on VCN coupled straight into them. Capacitors to VSS on those nodes stopped the swing but slowed the start-up from a 1 us ramp to 4.3 us at fast, and the last node still overshot VDD when VCN rose. The leak path was made one pfet of L 20 um, the longest that the pfet bins model, with its power-down switch on the SU side.
+
+Floating leak node under power-down
+-----------------------------------
+
+With the power-down switch moved to the SU side and the VCN clamp acting at once, the node LS between the leaker and its switch reached -23 V when PD was asserted. The leaker's channel formed while LS was cut off on both sides, and its charge had nowhere to go. VCN is now clamped through 300 kOhm, so the leaker turns off slowly while LS is still tied to VDD through its channel, and LS carries a 9 um² capacitor to VDD.
+
+Overshoot of the power-down inverters
+-------------------------------------
+
+A long-channel first inverter driven by a 1 ns PD edge put PDB and PDI 0.2 to 0.43 V beyond the rails, because the gate step of the slow first stage couples through its overlap capacitance faster than its channel can hold the output. PD now reaches the first inverter through about 150 kOhm of res_high_po loaded by MOS capacitors, which gives edges of 60 to 90 ns, and PDB carries a MOS load of its own.
+
+Clamps that push nodes below VSS
+--------------------------------
+
+A long VCN clamp (L 10 um) pulled VCN 44 mV below VSS with its channel charge at release, which put 2.024 V on M5C at fast. A slow VCR clamp with no clamp on N2 let N2 fall to -0.18 V under power-down, which put 2.16 V on M2C. The VCN and VCR clamps became small devices behind resistors, and N1 and N2 got clamps of their own. With the fast VBN clamp, the gate of M2 then kicked VR 95 mV below VSS at PD assertion, and the trim switch MS3, its gate at VDD, saw 2.0003 V at fast. VBN is now clamped through one 75 kOhm segment, which slows its fall to a few hundred nanoseconds and leaves VR 40 mV below VSS at worst.
+
+Trim range at the edge of the code rows
+---------------------------------------
+
+With section segments of L 1.34 um (a step of 2.9% of R) the slow corner trimmed to code 13, the last code of its own row, and one of 40 mismatch samples at slow needed code 14. The carry steps were also 0.3% larger than the others, because each carry closes one more switch of 26 to 37 ohm. The section segments were lengthened to L 1.48 um (3.1% of R) and the switches widened to W 60 um, so slow trims to code 12 and fast to code 3.
+
+Trim search at the wrong temperature
+------------------------------------
+
+The first trim search set the temperature to 27 C before each ngspice reset, and every code was then read at the header's temperature, because reset reloads the deck's .temp. The temperature is set again after every reset. The same deck, without a quit at the end of its control block, also ran the netlist's transient once more in batch mode, and its control blocks now end with quit.
+
+Design rules of the trim band
+-----------------------------
+
+The first layout of the trim band failed DRC on metal spacing. Gate lines of 0.23 um under via pads of 0.26 um left notches of 0.015 um, side-by-side via pairs left narrow gaps of metal2 and metal3, and a lone via3 sat on metal4 below the minimum area. The gate lines were widened to 0.26 um, the gaps between via pairs filled, and a VDD line was added on metal4. The kit's transistor generator takes w per finger, places contacts at a pitch of 0.48 um at L 0.15 um rather than at L + 0.29, and alternates the gate contact between the ends of the fingers, which the switch layout follows.
