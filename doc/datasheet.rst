@@ -1,7 +1,7 @@
 sugarbias datasheet
 ===================
 
-sugarbias is a constant-gm bias generator for SKY130. A beta-multiplier reference sets a current of about 10 uA whose reference device M1 has a transconductance near 1/R, with R a res_high_po resistor of about 10 kOhm. Eight cascoded nfet sinks and eight cascoded pfet sources copy that current. An nfet of M1's size biased from a sink therefore has a gm that follows the resistor rather than mobility and threshold, so every amplifier biased from the generator keeps its gm within the spread of one resistor. The generator is untrimmed, runs from 1.62 to 1.98 V over -40 to 85 C, and has a power-down pin.
+sugarbias is a constant-gm bias generator for SKY130. A beta-multiplier reference sets a current of about 10 uA whose reference device M1 has a transconductance near 1/R, with R a res_high_po resistor of about 10 kOhm. Eight cascoded nfet sinks and eight cascoded pfet sources copy that current. An nfet of M1's size biased from a sink therefore has a gm that follows the resistor rather than mobility and threshold, so every amplifier biased from the generator keeps its gm within the spread of one resistor. A four-bit trim of the resistor takes its process spread out of gm. The generator runs from 1.62 to 1.98 V over -40 to 85 C and has a power-down pin. PD and the trim pins are driven from a logic supply of their own.
 
 Operation
 ---------
@@ -10,7 +10,9 @@ M1 (one unit) and M2 (four units) share the gate VBN. M2's source sits on R, so 
 
 The nfet cascodes M1C and each sink cascode take their gate from VCN, an nfet diode run at about five times the unit's current density, which holds every sink unit at the same Vds as M1. M2 has its own cascode on VCR, which holds Vds(M2) near 0.2 V, because the long nfet bins of the PDK are limited by DIBL at any length. Every pfet cascode has its gate at VSS, so every pfet unit sees the same Vsd at any supply and the mirror ratios do not move with the supply.
 
-At power-up a leaker gated by VCN pulls the start-up node SU high and an injector pulls VBP down until the core conducts. A sensor gated by VBN, in series with a cascode gated by VCN, then clears SU. A bleed of about 650 kOhm lets VCN fall whenever the supply collapses, so the sensor opens and the start-up acts again after a supply dip, even while the bank gates still hold VBN. Power-down clamps VBN, VCN and VCR to VSS and VBP to VDD, opens the leaker and clamps SU, so on release the core is in its zero state and starts again as at power-up.
+R is 19 fixed segments in series with four binary trim sections at its VSS end. Each section has an nfet switch across it, and a high TRIM bit opens that switch and puts the section in, so a higher code gives a larger R and a lower current. One step of the code moves R by about 3.1% at tt. Code 7 is the default, and every figure of this datasheet is taken at code 7 unless it names another code. The register that loads the code is not part of this release, so TRIM0 to TRIM3 are pins of the generator.
+
+At power-up a leaker gated by VCN pulls the start-up node SU high and an injector pulls VBP down until the core conducts. A sensor gated by VBN, in series with a cascode gated by VCN, then clears SU. A bleed of about 650 kOhm lets VCN fall whenever the supply collapses, so the sensor opens and the start-up acts again after a supply dip, even while the bank gates still hold VBN. Power-down clamps VBN, VCN and VCR to VSS through resistors and VBP to VDD, opens the leaker and clamps SU, so on release the core is in its zero state and starts again as at power-up. PD and each TRIM pin enter through a long-channel inverter, which draws almost nothing when the logic supply lies up to 0.36 V below VDD.
 
 The outputs overshoot during start-up and settle within about 3 us. The peak output current is 21.6 to 33.4 uA after a 1 us ramp or PD release at the three corners (extracted, sign-off run of 2026-12-25). A load that cannot take three times its bias current for a microsecond should be held off until the start-up delay has passed.
 
@@ -31,15 +33,18 @@ Pins
      - substrate and return
    * - PD
      - input
-     - power-down, active high, 1.8 V CMOS level, must be driven
+     - power-down, active high, from the logic supply, must be driven
    * - ISNK0 to ISNK7
      - output
      - 10 uA into the pin
    * - ISRC0 to ISRC7
      - output
      - 10 uA out of the pin
+   * - TRIM0 to TRIM3
+     - input
+     - trim code, TRIM3 the most significant bit, from the logic supply, default code 7, must be driven
 
-The SPICE port order is ``VDD VSS PD ISNK0 .. ISNK7 ISRC0 .. ISRC7``, the same as the order of the labelled ports of the drawn top.
+The SPICE port order is ``VDD VSS PD ISNK0 .. ISNK7 ISRC0 .. ISRC7 TRIM0 .. TRIM3``, the same as the order of the labelled ports of the drawn top.
 
 Operating conditions
 --------------------
@@ -62,9 +67,12 @@ Operating conditions
    * - Source pin voltage
      - 0.3 to 1.0 V
      - the current holds within 2% there at 1.62 V, and is flat to about VDD - 0.3 V
-   * - PD
-     - 0 or VDD
-     - driven by a standard cell, never left open
+   * - Logic supply
+     - 1.62 to 1.98 V
+     - independent of VDD, for the standard cells that drive PD and TRIM0 to TRIM3
+   * - PD, TRIM0 to TRIM3
+     - 0 or the logic supply
+     - driven by standard cells, never left open
    * - Load of each output
      - 0.2 pF and the amplifier's own device
      - the benches load every sink with an nfet follower and every source with an nfet diode
@@ -191,7 +199,7 @@ The sign-off run of ``.ci/run`` in a clean clone on 2026-12-25 (``make check``, 
      - model against extracted
    * - Start-up path current once running (stretch)
      - 100 nA
-     - 14.6 nA
+     - 33.0 nA
      - fast
      - schematic (make margins)
 
@@ -260,7 +268,7 @@ The top measures 175.2 by 141.0 um (24,700 um², budget 40,000 um²). The core i
      - no violation
      - 30 devices and 11 ports match
 
-DRC is run with the kit's KLayout deck and Magic's full rules, and LVS with Magic and netgen, in the sign-off run of 2026-12-25. Antenna rules are not run. The beta pair, the pfet mirror and both banks are common-centroid with dummies, and the resistor is 24 matched segments between two dummies. The layout sources are the Magic Tcl scripts under layout/, and ``make layout`` writes the GDS under build/layout.
+DRC is run with the kit's KLayout deck and Magic's full rules, and LVS with Magic and netgen, in the sign-off run of 2026-12-25. Antenna rules are not run. The beta pair, the pfet mirror and both banks are common-centroid with dummies, and the resistor is 19 matched segments and four trim sections of a longer segment in one row between two dummies. The layout sources are the Magic Tcl scripts under layout/, and ``make layout`` writes the GDS under build/layout.
 
 Real-number model
 -----------------
@@ -400,13 +408,13 @@ Changes from the long-channel design
 The architecture comes from a beta-multiplier reference built from CD4007 transistor arrays ("Lab 9: Design of a Beta-Multiplier Reference (BMR) using the CD4007 CMOS transistor array", EE 420L, UNLV, 2017, Pre-lab work and Experiment 1). Three parts of it could not be carried over.
 
 Start-up path
-   The discrete design started through a 100 MOhm resistor from VDD into the diode side of the loop, which bled a little current for ever. At 325 Ohm/sq a res_high_po resistor of that value would be some 300,000 squares long, so it cannot be drawn. sugarbias uses a leaker of three long pfets gated by VCN, an nfet sensor on VBN with a cascode on VCN, and an nfet injector on VBP. The leaker is cut off by VCN once the core runs and opened by a switch under power-down, so the start-up path draws 0.41 nA at tt and 14.6 nA at fast once running (``make margins``, schematic), and the start-up fires again on every release of PD.
+   The discrete design started through a 100 MOhm resistor from VDD into the diode side of the loop, which bled a little current for ever. At 325 Ohm/sq a res_high_po resistor of that value would be some 300,000 squares long, so it cannot be drawn. sugarbias uses a leaker of one long pfet (W 0.42 um, L 20 um) gated by VCN, an nfet sensor on VBN with a cascode on VCN, and an nfet injector on VBP. The leaker is cut off by VCN once the core runs and opened by a switch under power-down, so the start-up path draws 0.75 nA at tt and 33.0 nA at fast once running (``make margins``, schematic, run ``build/margins``), and the start-up fires again on every release of PD.
 
 Cascoding
    The discrete design was a plain four-transistor loop, so its current moved with VDD through the output conductance of every device, and its mirrors moved with the output voltage. sugarbias cascodes every branch. The nfet cascodes follow the wide-swing form of the self-biased cascode mirror ("NMOS self-biased cascoded current mirror", ICclopedia, Operating Point Analysis), with a separate diode bias VCN so that the units keep about 0.1 V above Vdsat. M2 gets its own bias VCR because DIBL limits the long nfet bins. The pfet cascodes are gated at VSS instead of a generated bias, which keeps every pfet unit at one Vsd. The supply moves the outputs by 0.25% at most, and the sinks move by 0.051% over their compliance range (extracted, slow corner).
 
 Resistor
-   The discrete design used a single discrete resistor and became unstable when capacitance, such as a scope probe, was placed across it (Experiment 1). sugarbias uses about 10 kOhm of res_high_po as 24 equal segments of W 1.41 um between two dummies. The gate capacitance of the banks puts the poles at VBN and VBP well below 1/(R·C) for the 2 pF that the specification places across the resistor, so the loop gain stays below one. A broken-loop AC run of the core (``make loop``, schematic) gives a DC loop gain of +0.62 to +0.63 and no zero-phase point with a larger gain up to 30 pF across R.
+   The discrete design used a single discrete resistor and became unstable when capacitance, such as a scope probe, was placed across it (Experiment 1). sugarbias uses about 10 kOhm of res_high_po as 19 equal segments of W 1.41 um and four trim sections of a longer segment, in one row between two dummies. The gate capacitance of the banks puts the poles at VBN and VBP well below 1/(R·C) for the 2 pF that the specification places across the resistor, so the loop gain stays below one. A broken-loop AC run of the core (``make loop``, schematic, run ``build/loop``) gives a DC loop gain of +0.62 to +0.63 and no zero-phase point with a larger gain up to 30 pF across R.
 
 Two margins were found after the first cut and are held by rows of their own.
 
@@ -414,4 +422,4 @@ Brown-out
    A sensor on VBN alone held the injector off after a supply dip, because the bank gates keep their charge on VBN while the pfets are off, and the first cut took 10.1 us to recover from a dip to 0.85 V at slow. The bleed on VCN and the sensor's cascode on VCN make the start-up act again after every dip. Every output is back above 90% of its running current 1.91 us after the supply returns from a 5 us dip to 0.7, 0.85 or 1.0 V, and 2.67 us after the end of a ramp that follows 10 us to 1 ms at 0 V (extracted, slow corner).
 
 Stability
-   The loop reaches a gain of +1 at zero phase only with 68 to 75 pF across R (``make loop``, schematic), more than 30 times the specification's 2 pF. With 2 pF across R the outputs settle in 2.76 us with a ripple of 4.8e-5%, and with 30 pF in 4.09 us with 4.6e-5% (extracted, slow corner), so there is no sustained oscillation.
+   The loop reaches a gain of +1 at zero phase only with 69 to 75 pF across R (``make loop``, schematic, run ``build/loop``), more than 30 times the specification's 2 pF. With 2 pF across R the outputs settle in 2.76 us with a ripple of 4.8e-5%, and with 30 pF in 4.09 us with 4.6e-5% (extracted, slow corner), so there is no sustained oscillation.

@@ -101,9 +101,36 @@ Core sizes
    * - RB1 to RB8
      - res_high_po, W 0.35 um, L 80 um each, in series
      - about 650 kOhm from VCN to VSS, so that VCN falls while the supply is low
-   * - R
-     - 24 segments of res_high_po, W 1.41 um, L 0.6 um, two end dummies
-     - 9.99 kOhm at tt. The heads of the short segments have no temperature coefficient, which narrows the corner spread.
+   * - R, fixed part
+     - 19 segments of res_high_po, W 1.41 um, L 0.6 um
+     - The heads of the short segments have no temperature coefficient, which narrows the corner spread.
+   * - R, trim sections
+     - 1, 2 and 4 segments of W 1.41 um, L 1.48 um, and two in parallel for the half
+     - half a segment is about 3.1% of R, so the slow and fast trim points lie well inside the code range
+   * - RD1, RD2
+     - one short and one long segment
+     - end dummies of the resistor row
+   * - MS0 to MS3
+     - W 60 um, L 0.15 um, twelve fingers
+     - under 20 Ohm across a section at every corner
+   * - trim inverters
+     - first W 0.42 um, L 1 um, then W 1 um and 0.5 um, L 0.5 um
+     - long first stage for a TRIM level from the logic supply, and no leakage of short channels under power-down
+   * - MLK
+     - W 0.42 um, L 20 um
+     - the leaker, W/L 1/48, one device so that no node of the leak path floats
+   * - MCK, MCLS
+     - W 7 um, L 7 um and W 3 um, L 3 um
+     - hold SU and LS against the leaker's channel charge
+   * - MCP3 to MCP6, MCVN, MCVR
+     - W 10 um, L 10 um, and W 20 um for MCVR
+     - hold P3 to P6, VCN and VCR to VDD on fast edges
+   * - RIN1, RIN2, MFN, MFP
+     - res_high_po W 0.35 um, L 80 um, and W 4 um, L 4 um
+     - PD edges of 60 to 90 ns at the first inverter
+   * - RBN, RCN1 to RCN4, RCR1, RCR2
+     - res_high_po W 0.35 um, L 80 um each
+     - the power-down clamps of VBN, VCN and VCR act over 0.3 to 1 us
 
 The source units stay as they were, so the core mirror (L 5 um) and the source units (L 2.5 um) no longer have the same length. Their ratio then moves a little with the supply, and supply_change rose from 0.06% to 0.25% at slow. That is inside the 2% row.
 
@@ -159,217 +186,151 @@ Saturation margins
      - fast
      - Least at the crossings
    * - M1
-     - 76
-     - 70
-     - 74
-     - 47 (ff, 1.62 V, -40 C, high R)
+     - 75
+     - 69
+     - 72
+     - 46 (ff, 1.62 V, -40 C, high R)
    * - M1C
-     - 387
-     - 492
-     - 307
-     - 258 (ff, 1.98 V, 85 C, low R)
+     - 389
+     - 493
+     - 309
+     - 261 (ff, 1.98 V, 85 C, low R)
    * - M2
-     - 84
+     - 83
      - 90
      - 72
      - 60 (ff, 1.62 V, -40 C, high R)
    * - M2C
-     - 348
-     - 93
-     - 615
-     - 53 (ss, 1.62 V, 85 C, low R)
+     - 352
+     - 96
+     - 620
+     - 60 (ss, 1.62 V, 85 C, low R)
    * - MDR
-     - 608
-     - 686
-     - 538
-     - 538 (ff, 1.62 V, 85 C, high R)
-   * - sink unit
-     - 77
-     - 70
-     - 75
-     - 48 (ff, 1.62 V, -40 C, high R)
-   * - sink cascode
-     - 515
-     - 584
-     - 474
-     - 313 (ss, 1.98 V, 85 C, low R)
-   * - M3
-     - 454
-     - 229
-     - 678
-     - 227 (sf, 1.62 V, -40 C)
-   * - M3C
-     - 361
-     - 401
-     - 336
-     - 177 (fs, 1.62 V, 85 C)
-   * - M4
-     - 454
-     - 229
-     - 677
-     - 228 (sf, 1.62 V, -40 C)
-   * - M4C
-     - 420
-     - 795
-     - 66
-     - 39 (fs, 1.98 V, 85 C)
-   * - M5
-     - 342
-     - 133
-     - 556
-     - 111 (ss, 1.62 V, 85 C, low R)
-   * - M5C
-     - 162
-     - 236
-     - 122
-     - -143 (ss, 1.62 V, 85 C, low R)
-   * - M6
-     - 343
-     - 134
-     - 557
-     - 133 (ss, 1.62 V, 85 C, low R)
-   * - M6C
-     - 207
-     - 249
-     - 194
-     - -57 (ss, 1.62 V, 85 C, low R)
-   * - source unit
-     - 448
-     - 224
-     - 671
-     - 224 (sf, 1.62 V, -40 C)
-   * - source cascode
-     - 234
-     - 309
-     - 170
-     - 92 (fs, 1.62 V, 85 C)
-
-At the three corners every device keeps 66 mV or more. At the crossings the tightest nfets are M1 and the sink units at ff, 1.62 V, -40 C with high R (47 mV). M4C keeps 39 mV at fs, 1.98 V, 85 C.
-
-Hot cascodes
-~~~~~~~~~~~~
-
-The bias branches' pfet cascodes M5C and M6C leave saturation at 85 C with low R or with fs, where the core current is highest and ``|Vtp|`` lowest. The cases below 25 mV are these.
-
-* - Device
-     - tt (mV)
-     - slow (mV)
-     - fast (mV)
-     - least over the crossings (mV)
-     - at
-   * - M1
-     - 76
-     - 70
-     - 74
-     - 47
-     - ff, 1.62 V, -40 C, high R
-   * - M1C
-     - 387
-     - 492
-     - 307
-     - 258
-     - ff, 1.98 V, 85 C, low R
-   * - M2
-     - 84
-     - 90
-     - 72
-     - 60
-     - ff, 1.62 V, -40 C, high R
-   * - M2C
-     - 348
-     - 93
-     - 615
-     - 53
-     - ss, 1.62 V, 85 C, low R
-   * - MDR
-     - 608
-     - 686
-     - 538
-     - 538
-     - ff, 1.62 V, 85 C, high R
+     - 607
+     - 685
+     - 537
+     - 537 (ff, 1.62 V, 85 C, high R)
    * - sink 0 unit
-     - 77
-     - 70
      - 75
-     - 48
-     - ff, 1.62 V, -40 C, high R
+     - 69
+     - 73
+     - 47 (ff, 1.62 V, -40 C, high R)
    * - sink 0 cascode
-     - 515
-     - 584
-     - 474
-     - 313
-     - ss, 1.98 V, 85 C, low R
+     - 518
+     - 586
+     - 478
+     - 320 (ss, 1.98 V, 85 C, low R)
    * - M3
-     - 454
-     - 229
-     - 678
-     - 227
-     - sf, 1.62 V, -40 C
+     - 456
+     - 230
+     - 680
+     - 228 (sf, 1.62 V, -40 C)
    * - M3C
-     - 361
-     - 401
-     - 336
-     - 177
-     - fs, 1.62 V, 85 C
+     - 363
+     - 402
+     - 339
+     - 180 (fs, 1.62 V, 85 C)
    * - M4
-     - 454
-     - 229
-     - 677
-     - 228
-     - sf, 1.62 V, -40 C
+     - 456
+     - 231
+     - 679
+     - 229 (sf, 1.62 V, -40 C)
    * - M4C
-     - 420
-     - 795
-     - 66
-     - 39
-     - fs, 1.98 V, 85 C
+     - 419
+     - 794
+     - 64
+     - 37 (fs, 1.98 V, 85 C)
    * - M5
-     - 342
-     - 133
-     - 556
-     - 111
-     - ss, 1.62 V, 85 C, low R
+     - 344
+     - 135
+     - 559
+     - 118 (ss, 1.62 V, 85 C, low R)
    * - M5C
-     - 162
-     - 236
-     - 122
-     - -143
-     - ss, 1.62 V, 85 C, low R
+     - 167
+     - 240
+     - 127
+     - -134 (ss, 1.62 V, 85 C, low R)
    * - M6
-     - 343
-     - 134
-     - 557
-     - 133
-     - ss, 1.62 V, 85 C, low R
+     - 346
+     - 136
+     - 560
+     - 136 (ss, 1.62 V, -40 C, low R)
    * - M6C
-     - 207
-     - 249
-     - 194
-     - -57
-     - ss, 1.62 V, 85 C, low R
+     - 211
+     - 251
+     - 198
+     - -50 (ss, 1.62 V, 85 C, low R)
    * - source 0 unit
-     - 448
-     - 224
-     - 671
-     - 224
-     - sf, 1.62 V, -40 C
+     - 449
+     - 226
+     - 673
+     - 225 (sf, 1.62 V, -40 C)
    * - source 0 cascode
      - 234
      - 309
      - 170
-     - 92
-     - fs, 1.62 V, 85 C
+     - 91 (fs, 1.62 V, 85 C)
 
-M5 and M6 stay in saturation at every one of these crossings (110 mV or more), so the currents into the VCN and VCR diodes are still copies of the core current, and VCN and VCR are still set by them. What is lost is the cascodes' isolation of M5 and M6 from VCN and VCR, so their currents follow those voltages through their own output conductance. The crossings table shows the effect on the outputs. VCN cannot simply be lowered, because M1 keeps only 47 mV at the cold crossing with high R.
+At the three corners every device keeps 64 mV or more (least M4C at fast). At the crossings the tightest nfets are M1 and the sink units at ff, 1.62 V, -40 C with high R (46 mV). M4C keeps 37 mV at fs, 1.98 V, 85 C.
+
+Hot cascodes
+~~~~~~~~~~~~
+
+The bias branches' pfet cascodes M5C and M6C leave saturation at 85 C with low R or with fs, where the core current is highest and ``|Vtp|`` lowest. The cases below 25 mV are these (run ``build/margins``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Crossing
+     - Margin (mV)
+   * - M5C
+     - ff, 1.62 V, 85 C, low R
+     - -80
+   * - M5C
+     - ff, 1.98 V, 85 C, low R
+     - -24
+   * - M5C
+     - fs, 1.62 V, 85 C
+     - -77
+   * - M5C
+     - fs, 1.98 V, 85 C
+     - -20
+   * - M5C
+     - ss, 1.62 V, 85 C, low R
+     - -134
+   * - M5C
+     - ss, 1.98 V, 85 C, low R
+     - -79
+   * - M6C
+     - ff, 1.62 V, 85 C, low R
+     - 21
+   * - M6C
+     - fs, 1.62 V, 85 C
+     - -7
+   * - M6C
+     - ss, 1.62 V, 85 C, low R
+     - -50
+   * - M6C
+     - ss, 1.98 V, 85 C, low R
+     - 7
+
+M5 and M6 stay in saturation at every one of these crossings (118 mV or more), so the currents into the VCN and VCR diodes are still copies of the core current, and VCN and VCR are still set by them. What is lost is the cascodes' isolation of M5 and M6 from VCN and VCR, so their currents follow those voltages through their own output conductance. The crossings table shows the effect on the outputs. VCN cannot simply be lowered, because M1 keeps only 46 mV at the cold crossing with high R.
 
 Start-up and power-down
 -----------------------
 
-At power-up VCN is low, so the leaker (three pfets of W 0.42 um and L 14 um in series, gates on VCN) pulls the start-up node SU high through the PD switch MSW, and the injector (W 0.5 um, L 2 um) pulls VBP down. SU carries an nfet capacitor of 25 um² to VSS (MCK), which takes up the leaker's channel charge when VCN rises. Once the core conducts, the sensor (W 1 um, L 6 um, gate on VBN) and its cascode MSNC (W 1 um, L 1 um, gate on VCN) pull SU low and the injector turns off, while VCN rising nearly turns the leaker off.
+At power-up VCN is low, so the leaker MLK (one pfet of W 0.42 um and L 20 um, gate on VCN) pulls the start-up node SU high through the power-down switch MSW (W 0.42 um, L 0.5 um), and the injector MINJ (W 0.5 um, L 2 um) pulls VBP down. SU carries an nfet capacitor of 49 um² to VSS (MCK), which takes up the leaker's channel charge when VCN rises, and the node LS between MLK and MSW carries a pfet capacitor of 9 um² to VDD (MCLS). Once the core conducts, the sensor MSN (W 1 um, L 6 um, gate on VBN) and its cascode MSNC (W 1 um, L 1 um, gate on VCN) pull SU low and the injector turns off, while VCN rising nearly turns the leaker off.
 
 The sensor needs both VBN and VCN. After a supply dip, VBN keeps its charge on the bank gates while the pfets are off, and a sensor on VBN alone held the injector off, so the first cut took 10.1 us to recover from a dip to 0.85 V at slow. The bleed RB1 to RB8 lets VCN fall while the supply is low. MSNC then opens the sensor whatever VBN holds, and the injector acts until the core carries current again.
 
-Under power-down, two inverters buffer PD, nfet clamps pull VBN, VCN and VCR to VSS, a pfet clamp pulls VBP to VDD, the leaker's switch opens and SU is clamped low.
+The leak path was three pfets in series at first. The nodes between them had almost no capacitance of their own, so the release edge drove them far below VSS. A single pfet of L 20 um has no inner node, and MCLS holds LS, which floats while MSW is off.
+
+PD comes from the logic supply and enters through two res_high_po segments (RIN1, RIN2) into nfet and pfet capacitors of 16 um² each (MFN, MFP), which give edges of 60 to 90 ns at the first inverter. The first inverter (MP1, MN1, W 0.42 um, L 1 um) is long, because PD can sit 0.36 V below VDD when the logic supply is low, and a short inverter then draws microamperes. Its output PDB carries capacitors of 16 um² to both rails (MQN, MQP), so that the second inverter (MP2, MN2) adds no overshoot to PDI, which is high under power-down.
+
+Under power-down, MCBN pulls VBN to VSS through RBN (one res_high_po segment of W 0.35 um and L 80 um), MCCN pulls VCN to VSS through RCN1 to RCN4, MCCR pulls VCR through RCR1 and RCR2, MCN1 and MCN2 hold the sources of M1C and M2C at VSS, MCBP pulls VBP to VDD, MSW opens the leak path and MCL holds SU low. The series resistors make VBN fall over about 0.3 us and VCN and VCR over about a microsecond. A fast clamp on VBN kicked M2's gate, and through it the resistor node VR, below VSS at PD assertion.
+
+The drains of M3 to M6 (P3 to P6) carry pfet capacitors of about 0.9 pF to VDD (MCP3 to MCP6), so that they cannot be pulled below VSS as VBP falls at start-up, and VCN and VCR carry pfet capacitors to VDD (MCVN, MCVR) that are inverted while those nodes are low. Before that change P5 fell to -0.71 V for 84 ns after PD release at ff, 1.98 V, -40 C, low R, and put 2.69 V across M5.
 
 The transient benches give the figures below on the schematic (run ``build/schematic``, ``signoff sim signoff/sugarbias.toml ... --corner tt,slow,fast --schematic``). The figures on the extracted top are in the comparison table further down.
 
@@ -419,7 +380,42 @@ The transient benches give the figures below on the schematic (run ``build/schem
 
 The peak output current during start-up is 21 to 33 uA at the three corners.
 
-The start-up path current once running is a device current inside the core, so it is read only on the schematic, by ``make margins``: 0.41 nA at tt, 0.03 nA at slow, 14.6 nA at fast and 14.6 nA at worst over the crossings, against the stretch limit of 100 nA. Its row stands on the pending list.
+The start-up path current once running is a device current inside the core, so it is read only on the schematic, by ``make margins`` (run ``build/margins``): 0.75 nA at tt, 0.03 nA at slow, 33.0 nA at fast and 33.0 nA at worst over the crossings, against the stretch limit of 100 nA. Its row stands on the pending list.
+
+Trim
+----
+
+The resistor is 19 fixed segments of L 0.6 um between VR and TR3, then four sections of a longer segment (W 1.41 um, L 1.48 um) down to VSS: four segments in series for bit 3, two for bit 2, one for bit 1 and two in parallel for bit 0. Each section has an nfet switch (MS0 to MS3, W 60 um, L 0.15 um) across it, whose gate is driven through three inverters on VDD from its TRIM pin. A high bit opens the switch and puts the section in, so a higher code gives a larger R and a lower gm. The fixed string keeps the short segment, because the heads' temperature coefficient holds the gm row's margin at slow. The sections use the longer segment, so that its half is about 3.1% of R and a code step moves gm by about 2 to 3.3%.
+
+Code 7 is the default and sets the sections of bits 0 to 2 in and bit 3 out, which gives the untrimmed R. The trim bench (``signoff sim signoff/sugarbias.toml trim``) finds, at the corner's process and resistor corner, 1.8 V and 27 C, the code whose gm of the test device lies nearest the typical gm at code 7, and then reads gm with that code at the corner's own supply and temperature. On the schematic (run ``build/trim_mismatch``, the two nominal runs) slow trims to code 12 with +0.69% at 27 C and +6.74% at 1.62 V and -40 C, and fast to code 3 with +0.09% at 27 C and -4.05% at 1.98 V and 85 C. The residue at the corner's own temperature is the cold lift and hot drop of gm1·R, which the trim at 27 C cannot see. The steps between neighbouring codes lie between 1.95% and 3.30%, largest at the low codes, where R is smallest.
+
+``make trim-mismatch`` runs the same search on 40 mismatch samples at slow and at fast (``TRIM_FLAGS=--schematic``, run ``build/trim_mismatch``, 22 minutes on three jobs). The table gives the result.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+   * - Parts within 1.5% at 27 C
+     - 40 of 40
+     - 39 of 40
+   * - Codes needed
+     - 11 (1), 12 (27), 13 (11), 14 (1)
+     - 2 (1), 3 (37), 4 (2)
+   * - gm at 27 C after trim (%)
+     - -1.04 to +1.11
+     - -1.35 to +1.56
+   * - gm at the corner's supply and temperature after trim (%)
+     - +4.75 to +7.19
+     - -5.59 to -2.89
+   * - Smallest and largest step (%)
+     - 1.88 and 3.69
+     - 1.90 and 3.41
+
+Two parts miss. At slow, sample 23 trims within 1.5% but needs code 14, outside the 2 to 13 that the trim_code row allows at the corner without mismatch. At fast, sample 33 trims to +1.56% at 27 C with code 3, because its step there is wider than 3%, so the nearest code can lie more than half a step away. At slow, seven samples have a largest step above the 3.5% of trim_step_max. That row and trim_monotonic judge the corner without mismatch, and every sample keeps its smallest step above 1.88%.
+
+The code-step bench (benches/trim_step.sp) runs the generator at code 7 and steps TRIM through the standard cells on vlogic to code 0 at 30 us, to 15 at 50 us and back to 7 at 70 us. It prints the longest time after a step until every output stays within 1% of its new value, and the lowest output current during the steps over its settled current at code 15. Its figures at the three corners are in the comparison table below.
 
 Stability
 ---------
@@ -434,19 +430,19 @@ Stability
      - Largest zero-phase gain, 2 pF and 30 pF
      - C across R at +1 (pF)
    * - tt
-     - +0.629
-     - 0.629, at DC
-     - 68.4
+     - +0.627
+     - 0.627, at DC
+     - 68.6
    * - slow
-     - +0.618
-     - 0.618, at DC
+     - +0.617
+     - 0.617, at DC
      - 74.6
    * - fast
-     - +0.623
-     - 0.623, at DC
-     - 69.5
+     - +0.621
+     - 0.621, at DC
+     - 70.0
 
-With 2 pF and 30 pF the only zero-phase point besides DC is the -360 degree crossing at 30 to 40 MHz, where ``|T|`` is about 0.01. With 30 pF, ``|T|`` peaks at about 0.8 near 1 MHz at a phase of about -35 degrees. A closed-loop transient at tt with a current kick into VBN settled with 49 pF and 62 pF and oscillated with 75 pF and 99 pF, which agrees with the 68 pF of the loop run.
+The figures are from run ``build/loop`` at code 7. With 2 pF and 30 pF the only zero-phase point besides DC is the -360 degree crossing at 30 to 40 MHz, where ``|T|`` is about 0.01. With 30 pF, ``|T|`` peaks at about 0.8 near 1 MHz at a phase of about -35 degrees. A closed-loop transient at tt with a current kick into VBN settled with 49 pF and 62 pF and oscillated with 75 pF and 99 pF, which agrees with the 68 pF of the loop run.
 
 The shunt bench runs with 2 pF across R for its locked rows and with 30 pF for the own rows shunt_30p_settle and shunt_30p_ripple.
 
@@ -746,7 +742,7 @@ Every row of the sign-off is given below with its worst figure and where it occu
      - 2.67, slow
    * - startup_idle (stretch)
      - at most 100 nA
-     - 14.6, fast (make margins)
+     - 33.0, fast (make margins)
      - not measured
 
 The extraction of the top holds 3012 fF of wiring, of which the core carries 1655 fF, the sink bank 195 fF and the source bank 1149 fF, against 2999 fF for the three cells extracted alone. It slows the start-up and settling figures by 6 to 10%, and it leaves the DC figures within 1%. The mismatch rows differ between the two runs mostly because the extracted devices are numbered afresh and draw other samples. The worst gm sample at slow moves from 22.6% to 23.2% for the same reason (sigma 1.08% on the schematic, 1.32% extracted, mean 20.6% and 20.2%). The start-up path current reads a device current inside the core, so it has no extracted figure. Its schematic figure is from ``make margins``.

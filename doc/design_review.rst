@@ -171,3 +171,49 @@ Once the top was drawn and the model written, one reviewer was given the specifi
      - crossings run ``build/crossings`` (op)
 
 The reviewer also recomputed three budgets: the supply current at typical (3.5 times 10.10 uA, 35.4 uA, against 35.30 uA simulated), the resistor (24 segments of 221 Ohm of contact head and 195 Ohm of body, 9.98 kOhm, of which only the body moves with temperature and the resistor corner, so the gm margin rests on the kit's head model), and the PD current at 85 C (0.053 uA at most). The model's settled currents agreed with the transistors within 0.02%, and apart from T1 and T2 its timing was early by 0.24 us at most. The reviewer's decks were kept outside the project. Mismatch samples, the schematic, supply edges under 100 ns and PD pulses under 2 ns were not part of this review.
+
+Review of the drawn generator and of the trim plan
+--------------------------------------------------
+
+The drawn generator was reviewed once more from its extraction, and the plan for the trim was reviewed before the trim was built. Those reviews gave the findings below, which are numbered as in the review records. Each fix was built into the schematic and the layout, and the test or run named beside it covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - No.
+     - Finding
+     - Fix
+     - Test or run
+   * - 16
+     - With PD high at 1.62 V from a logic supply and VDD at 1.98 V, the first PD inverter (pfet W 1 um, L 0.15 um) draws 3.5 uA at ff and 85 C against the power-down row of 1 uA.
+     - PD enters through a filter of two res_high_po segments and a long first inverter (W 0.42 um, L 1 um). The corners carry the logic supply vlogic at the other end of its range from VDD, and every bench drives PD from sky130_fd_sc_hd__buf_1 on vlogic through 1 Ohm. The buffer is a cell of the sign-off with its layout's capacitance.
+     - idd_pd at fast, with vlogic at 1.62 V and code 7 (@@IDDPD)
+   * - 17
+     - The nodes between the leak path's three series pfets reach -11.45 V at PD release at fast on the extraction (-42 V on the schematic), because they have almost no capacitance of their own.
+     - The leak path is one pfet of W 0.42 um and L 20 um, and the node LS between it and the power-down switch carries a pfet capacitor of 9 um² to VDD.
+     - own rows excursion_ramp and excursion_release, the largest excursion of any node beyond the rails, 0.3 V at every corner (@@EXCURSION)
+   * - 18
+     - P5 falls to -0.71 V for 84 ns after PD release at ff, 1.98 V, -40 C, low R, which puts 2.69 V across M5, and 2.46 to 2.51 V after a 1 us ramp or a dip. MINJ sees 2.05 V from gate to drain.
+     - P3 to P6, VCN and VCR carry pfet capacitors to VDD, the clamps of VBN, VCN and VCR act through series resistors, and the sources of M1C and M2C are held at VSS under power-down.
+     - own rows device_voltage_ramp, device_voltage_release and device_voltage_brownout, the largest voltage between two terminals of any transistor, 2.0 V at every corner (@@DEVICEVOLTAGE)
+   * - 28
+     - A pair of inverters in front of each switch does not invert, so a high bit would short its section and the code would run the wrong way.
+     - Each switch gate is driven through three inverters, so a high bit opens the switch and puts its section in.
+     - the trim bench, in which code 15 gives the lowest gm, and own row trim_monotonic (@@STEPMIN)
+   * - 29
+     - A trimmed gm within 5% cannot be met at slow, because gm moves by +5.9% at -40 C and -4.2% at 85 C at a fixed code, mostly through gm1·R.
+     - The trim is judged within 1.5% at 27 C, where it is set, and within 8% at the corner's own supply and temperature.
+     - own rows trim_gm_27 and trim_gm at every corner (@@TRIMGM)
+   * - 30
+     - The trim range runs out at the high-R end, because gm moves as R to the -0.85 and the slow corner needs nearly all of the range.
+     - The sections are made of a longer segment, so that the LSB is about 3.1% of R, and code 7 is the default. The slow and fast parts then trim to codes well inside the range.
+     - own row trim_code, 2 to 13 at every corner (@@TRIMCODE), and ``make trim-mismatch`` on 40 samples at slow and fast (run ``build/trim_mismatch`` on the schematic: 40 of 40 parts within 1.5% at 27 C at slow, one of them at code 14, and 39 of 40 at fast)
+   * - 31
+     - TRIM levels from a logic supply below VDD leak through short inverters in the same way as PD, about 1.7 uA at ff and 85 C with three bits high.
+     - Each TRIM pin enters through a long first inverter (W 0.42 um, L 1 um), and the two later inverters are L 0.5 um, because at L 0.15 um their subthreshold leakage alone took 0.21 uA at fast.
+     - idd_pd at fast with vlogic at 1.62 V and the default code, which drives TRIM0 to TRIM2 high (@@IDDPD)
+   * - 32
+     - A settling time measured to 90% cannot fail on a falling step, because every output lies above 90% of its new value at once.
+     - The code-step bench measures the time until every output stays within 1% of its new value, for rising and falling steps.
+     - own row trim_step_settle at every corner (@@SETTLE), and a test of the measurement with a slow falling edge, which a 90% threshold would pass (tests/test_trim_step.py)

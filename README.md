@@ -1,6 +1,6 @@
 # sugarbias
 
-sugarbias is a constant-gm bias generator for SKY130. A beta-multiplier reference with a 1:4 nfet pair and a res_high_po resistor of about 10 kOhm sets a current whose reference device has a transconductance near 1/R. Two cascoded mirror banks copy that current to eight 10 uA sinks and eight 10 uA sources, so every amplifier biased from them has a gm that tracks one resistor rather than mobility and threshold. It runs from 1.62 to 1.98 V over -40 to 85 C, untrimmed, and a power-down pin turns it off completely.
+sugarbias is a constant-gm bias generator for SKY130. A beta-multiplier reference with a 1:4 nfet pair and a res_high_po resistor of about 10 kOhm sets a current whose reference device has a transconductance near 1/R. Two cascoded mirror banks copy that current to eight 10 uA sinks and eight 10 uA sources, so every amplifier biased from them has a gm that tracks one resistor rather than mobility and threshold. A four-bit trim of the resistor takes its process spread out of gm. It runs from 1.62 to 1.98 V over -40 to 85 C, a power-down pin turns it off completely, and PD and the trim pins come from a logic supply of their own.
 
 ```
             VDD ─────────────┬───────────────────────────┬──────────────────────┐
@@ -11,7 +11,8 @@ sugarbias is a constant-gm bias generator for SKY130. A beta-multiplier referenc
    beta core    M3 │ M4    pfet units, cascodes gated at VSS      VBP ─────────►├─► sources: 8 x (pfet unit + cascode) ─► ISRC0..7
                 M1C│ M2C   nfet cascodes on VCN and VCR                         │
                 M1 │ M2    1 and 4 nfet units, R in M2's source   VBN, VCN ────►├─► sinks:   8 x (nfet unit + cascode) ─► ISNK0..7
-                   R       res_high_po, 24 segments                             │
+                   R       res_high_po, 19 fixed segments                       │
+                   │       + 4 binary trim sections ◄── trimswitch ◄── TRIM0..3 │
    cascode bias: VCN and VCR from nfet diodes fed by pfet unit copies of M3     │
             VSS ─────────────┴───────────────────────────┴──────────────────────┘
 ```
@@ -75,17 +76,18 @@ Other targets:
 | `make margins` | Vds - Vdsat of the core, bias and unit devices and the start-up path current, on the schematic at the three corners and 24 crossings |
 | `make loop` | the core's loop gain by double injection, on the schematic at tt, slow and fast |
 | `make crossings` | the shortest bench of each block at the 24 crossings, on the extracted top |
+| `make trim-mismatch` | the trim search on 40 mismatch samples at slow and fast, on the extracted top (`TRIM_FLAGS=--schematic` for the schematic) |
 | `make plots` | the datasheet's plots under doc/plots, from runs of their own on the extracted top |
 | `make pictures` | the layout pictures under doc/layout, from the GDS |
 | `make clean` | removes build/ |
 
-The generator has no clocked logic. PD is a static level buffered by two transistor-level inverters in the power-down cell, so the logic rows and the logic fault of the sign-off have nothing to judge.
+PD and TRIM0 to TRIM3 are static levels from the logic supply, each buffered by transistor-level inverters with a long first stage. The register that loads the trim code is not built yet, and its rows stand on the pending list.
 
 ## Contents
 
 | Path | Contents |
 |---|---|
-| `xschem/` | the seven leaf cells as xschem schematics; `make_banks.py` writes the two bank schematics |
+| `xschem/` | the eight leaf cells as xschem schematics; `make_banks.py` writes the two bank schematics, `make_resistor.py` the resistor and `make_trimswitch.py` the trim switches |
 | `spice/` | `sugarbias_core` and the top `sugarbias`, hand-written SPICE |
 | `layout/` | one Magic Tcl script for each drawn cell and for the top, and `render.py`, which draws the layout pictures |
 | `model/` | the real-number SystemVerilog model and its parameter files for tt, slow and fast |
@@ -94,4 +96,4 @@ The generator has no clocked logic. PD is a static level buffered by two transis
 | `tests/` | unit tests of the project's own measurements, the model's testbench, their inputs and the planted faults |
 | `doc/` | datasheet, design notes, design review, design failures, the plots under `doc/plots` with their generator `plots.py`, and the layout pictures under `doc/layout` |
 
-The top subcircuit's port order is `VDD VSS PD ISNK0 .. ISNK7 ISRC0 .. ISRC7`.
+The top subcircuit's port order is `VDD VSS PD ISNK0 .. ISNK7 ISRC0 .. ISRC7 TRIM0 .. TRIM3`.
