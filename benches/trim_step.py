@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 from transient import (FAILED_SETTLE, OUTPUTS, WAVES, WaveError, agrees, average, extremes, loaded_levels,
-                       metered, read_waves, running, seconds, span)
+                       metered, read_waves, running, seconds, span, stress)
 
 BAND = 0.01
 CODES = 16
@@ -92,6 +92,7 @@ def arguments(argv=None):
     commands = argparse.ArgumentParser(prog="trim_step.py")
     commands.add_argument("--start", nargs=2, required=True, metavar=("CODE", "SETTLED"))
     commands.add_argument("--step", nargs=3, action="append", required=True, metavar=("CODE", "EVENT", "SETTLED"))
+    commands.add_argument("--device-voltage", action="store_true", help="the deck writes every node to nodes.txt")
     options = commands.parse_args(argv)
     try:
         start = code(options.start[0]), span(options.start[1])
@@ -105,7 +106,7 @@ def arguments(argv=None):
         if not limit <= event < begin:
             commands.error(f"the step to code {value} at {event:.6g} s is out of order with its settled window")
         limit = finish
-    return start, steps
+    return start, steps, options.device_voltage
 
 
 def columns():
@@ -120,18 +121,23 @@ def figures(waves, start, steps):
 
 
 def main(argv=None):
-    start, steps = arguments(argv)
+    start, steps, voltages = arguments(argv)
     try:
         folder = os.environ.get("SIGNOFF_DIR", "")
         if not folder:
             raise WaveError("SIGNOFF_DIR is not set")
-        results = figures(read_waves(Path(folder) / WAVES), start, steps)
+        results, notes = figures(read_waves(Path(folder) / WAVES), start, steps), []
+        if voltages:
+            found, notes = stress(folder, excursions=False)
+            results += found
     except WaveError as error:
         print(f"trim_step: {error}", file=sys.stderr)
         return 1
 
     for name, value in results:
         print(f"{name} = {value:.6g}")
+    for note in notes:
+        print(note)
     return 0
 
 

@@ -29,6 +29,7 @@ save i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsnk4) i(vsnk5) i(vsnk6) i(vsnk7)
 save i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsrc5) i(vsrc6) i(vsrc7)
 save v(isnk0) v(isnk1) v(isnk2) v(isnk3) v(isnk4) v(isnk5) v(isnk6) v(isnk7)
 save v(isrc0) v(isrc1) v(isrc2) v(isrc3) v(isrc4) v(isrc5) v(isrc6) v(isrc7)
+save all
 tran 0.1u 90u
 
 * waveforms for benches/trim_step.py
@@ -38,5 +39,8 @@ wrdata waves.txt i(vsnk0) i(vsnk1) i(vsnk2) i(vsnk3) i(vsnk4) i(vsnk5) i(vsnk6) 
 + i(vsrc0) i(vsrc1) i(vsrc2) i(vsrc3) i(vsrc4) i(vsrc5) i(vsrc6) i(vsrc7)
 + v(isnk0) v(isnk1) v(isnk2) v(isnk3) v(isnk4) v(isnk5) v(isnk6) v(isnk7)
 + v(isrc0) v(isrc1) v(isrc2) v(isrc3) v(isrc4) v(isrc5) v(isrc6) v(isrc7)
+
+* every node for the stress figure
+wrdata nodes.txt all
 .endc
 .end

@@ -226,6 +226,13 @@ class Command(unittest.TestCase):
         self.assertNotEqual(done.returncode, 0)
         self.assertIn("does not exist", done.stderr)
 
+    def test_device_voltage_without_nodes(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(Path(folder, "waves.txt"), run())
+            done = self.run_script([*POST, "--device-voltage"], folder)
+        self.assertNotEqual(done.returncode, 0)
+        self.assertEqual(done.stdout, "")
+
     def test_no_folder(self):
         done = self.run_script(POST)
         self.assertNotEqual(done.returncode, 0)
@@ -268,8 +275,11 @@ class Deck(unittest.TestCase):
     def test_deck_writes_what_the_post_reads(self):
         deck, post = bench()
         self.assertEqual(post[:2], ["python3", "benches/trim_step.py"])
-        start, steps = trim_step.arguments(post[2:])
+        start, steps, voltages = trim_step.arguments(post[2:])
         control = re.search(r"(?ms)^\.control\n(.*?)^\.endc", deck)[1]
+        self.assertTrue(voltages)
+        self.assertRegex(control, rf"(?m)^wrdata {transient.NODES} all$")
+        self.assertRegex(control, r"(?m)^save all$")
         written = re.search(r"(?m)^wrdata (\S+)(.*(?:\n\+.*)*)", control)
         self.assertEqual(written[1], transient.WAVES)
         vectors = written[2].replace("\n+", " ").split()
@@ -281,7 +291,7 @@ class Deck(unittest.TestCase):
 
     def test_codes_match_the_deck(self):
         deck, post = bench()
-        start, steps = trim_step.arguments(post[2:])
+        start, steps, _ = trim_step.arguments(post[2:])
         for code, window in [(start[0], start[1]), *((code, window) for code, _, window in steps)]:
             middle = sum(window) / 2
             self.assertEqual(sum(level_at(deck, bit, middle) << bit for bit in range(4)), code)

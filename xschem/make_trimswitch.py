@@ -18,13 +18,34 @@ STAGES = [
 # 13 to 19 ohm over the corners, so the extra step where a carry closes a switch stays small
 SWITCH = {"W": 60, "L": 0.15, "nf": 12}
 
+# a buffer edge of 0.1 ns kicked the first inverter's output 0.4 V past a rail through its
+# gate-drain capacitance, so the input is filtered to edges of tens of nanoseconds and the output
+# carries a capacitor; both capacitors go to VSS, so a supply ramp cannot kick them
+FILTER = "W=0.35 L=80"
+INPUT_CAPACITOR = {"W": 8, "L": 4, "nf": 1}
+OUTPUT_CAPACITOR = {"W": 4, "L": 4, "nf": 1}
+
 PITCH_X = 240
-PITCH_Y = 320
+PITCH_Y = 420
 
 
 def bit(sheet, k):
     y = 100 + k * PITCH_Y
-    nets = [f"TRIM{k}", f"TRIMB{k}", f"TRIMD{k}", f"SW{k}"]
+    nets = [f"TRIMF{k}", f"TRIMB{k}", f"TRIMD{k}", f"SW{k}"]
+
+    # input filter
+    x = 100 - PITCH_X
+    sheet.lines.append(f"C {{sky130_fd_pr/res_high_po.sym}} {x - 60} {y + 50} 0 0 "
+                       f"{{name=RIN_{k} {FILTER} model=res_high_po spiceprefix=X mult=1}}")
+    sheet.label(f"TRIM{k}", x - 60, y + 20, right=False)
+    sheet.label(f"TRIMF{k}", x - 60, y + 80, right=False)
+    sheet.label("VSS", x - 80, y + 50, right=False)
+    sheet.transistor("nfet_01v8", f"MFN_{k}", INPUT_CAPACITOR, x + 40, y + 50,
+                     {"drain": "VSS", "gate": f"TRIMF{k}", "source": "VSS", "body": "VSS"})
+    sheet.transistor("nfet_01v8", f"MQN_{k}", OUTPUT_CAPACITOR, 100 + PITCH_X // 2, y + 200,
+                     {"drain": "VSS", "gate": f"TRIMB{k}", "source": "VSS", "body": "VSS"})
+    if k == 0:
+        sheet.text("filter and output capacitor to VSS, against overshoot from fast edges", x - 80, y - 80, 0.2)
     for stage, (pfet, nfet, note) in enumerate(STAGES):
         x = 100 + stage * PITCH_X
         gate, out = nets[stage], nets[stage + 1]

@@ -20,7 +20,7 @@ C {sky130_fd_pr/res_high_po.sym} -440 -300 0 0 {name=RIN2 W=0.35 L=80 model=res_
 C {lab_pin.sym} -440 -330 0 0 {name=l4 lab=PDM}
 C {lab_pin.sym} -440 -270 0 0 {name=l5 lab=PDF}
 C {lab_pin.sym} -460 -300 0 0 {name=l6 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} -400 -180 0 0 {name=MFN W=4 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -400 -180 0 0 {name=MFN W=8 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -28,15 +28,7 @@ C {lab_pin.sym} -380 -210 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} -380 -150 0 1 {name=l8 lab=VSS}
 C {lab_pin.sym} -420 -180 0 0 {name=l9 lab=PDF}
 C {lab_pin.sym} -380 -180 0 1 {name=l10 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -180 0 0 {name=MFP W=4 L=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -280 -210 0 1 {name=l11 lab=VDD}
-C {lab_pin.sym} -280 -150 0 1 {name=l12 lab=VDD}
-C {lab_pin.sym} -320 -180 0 0 {name=l13 lab=PDF}
-C {lab_pin.sym} -280 -180 0 1 {name=l14 lab=VDD}
-T {RIN, MFN, MFP: PD edges of 60 to 90 ns at the first inverter, slow enough for it to follow without overshooting a rail} -520 -380 0 0 0.2 0.2 {}
+T {RIN, MFN: PD edges of 60 to 90 ns at the first inverter. MFN goes to VSS only, because a capacitor to VDD kicked PDF above 2 V when VDD rose under PD} -520 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -300 0 0 {name=MP1 W=0.42 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -54,7 +46,7 @@ C {lab_pin.sym} -180 -150 0 1 {name=l20 lab=VSS}
 C {lab_pin.sym} -220 -180 0 0 {name=l21 lab=PDF}
 C {lab_pin.sym} -180 -180 0 1 {name=l22 lab=VSS}
 T {first inverter long, since PD can sit 0.36 V below VDD when its logic supply is low} -240 -380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -100 -180 0 0 {name=MQN W=4 L=4 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} -100 -180 0 0 {name=MQN W=8 L=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -62,15 +54,10 @@ C {lab_pin.sym} -80 -210 0 1 {name=l23 lab=VSS}
 C {lab_pin.sym} -80 -150 0 1 {name=l24 lab=VSS}
 C {lab_pin.sym} -120 -180 0 0 {name=l25 lab=PDB}
 C {lab_pin.sym} -80 -180 0 1 {name=l26 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -100 -300 0 0 {name=MQP W=4 L=4 nf=1 mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -80 -330 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} -80 -270 0 1 {name=l28 lab=VDD}
 C {lab_pin.sym} -120 -300 0 0 {name=l29 lab=PDB}
 C {lab_pin.sym} -80 -300 0 1 {name=l30 lab=VDD}
-T {MQN, MQP: slow PDB edges, so the second inverter adds no overshoot to PDI} -60 -380 0 0 0.2 0.2 {}
+T {MQN: slow PDB edges, so the second inverter adds no overshoot to PDI; to VSS only, as MFN} -60 -380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=MP2 W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
