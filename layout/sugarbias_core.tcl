@@ -80,12 +80,12 @@ proc riser {net x y {along v}} {
     lappend landings($net) $x
 }
 
-# metal4 from a terminal above the channel down to its track, so that it never
-# meets the metal2 risers coming up from below
-proc drop {net x y {along v}} {
+# metal4 from a terminal to its track, so that it never meets the metal2 risers
+proc shaft {net x y {along v}} {
     global track landings
     stack $x $y 4 $along
-    rect m4 [expr {$x - 0.15}] [expr {$track($net) - 0.165}] [expr {$x + 0.15}] [expr {$y + 0.165}]
+    rect m4 [expr {$x - 0.15}] [expr {min($y, $track($net)) - 0.165}] [expr {$x + 0.15}] \
+        [expr {max($y, $track($net)) + 0.165}]
     via3 $x $track($net)
     lappend landings($net) $x
 }
@@ -136,22 +136,23 @@ load sugarbias_core
 
 # floorplan, in um
 # The nfets and the resistor fill the bottom band up to the vss rail, and the pfet
-# cascodes hang from the mirror block above. The channel has one metal3 track for
-# each net of the small devices and runs over the lower ends of the cascodes and
-# the bleed resistor, which use no metal3 there. The trim switches and inverters
-# take a band below y = 0 under the resistor, and the rest of that band is free.
+# cascodes and the MOS capacitors hang from the mirror block above. The channel has
+# one metal3 track for each net of the small devices and runs over the lower ends of
+# the cascodes and the bleed resistor, which use no metal3 there. The trim switches
+# and inverters take a band below y = 0 under the resistor, and the clamp and filter
+# resistors the rest of that band.
 set width 163.71
-set bottom -7.84
+set bottom -8.67
 set vss_rail 12.755
 set vdd_rail 20.365
-set mirror_bottom 28.1
+set mirror_bottom 33.7
 set cascode_source [expr {$mirror_bottom - 2.5}]
 set cascode_drain [expr {$mirror_bottom - 5.0}]
 set vbn_x 99.045
 set vcn_x 97.5
 set vcr_x 104.5
 set unit_gate_x 86.0
-set channel {VBN VCN VCR VBP PDI SU PDB PD LS}
+set channel {VBN VCN VCR VBP PDI SU PDB PD PDF}
 foreach net $channel {
     set track($net) [expr {13.5 + 0.75 * [lsearch $channel $net]}]
 }
@@ -294,23 +295,43 @@ stack [expr {$bleed_x + 41.3}] $segment(0) 4 h
 stack [expr {$bleed_x + 41.3}] $vss_rail 4 h
 wire4 [expr {$bleed_x + 41.3}] $vss_rail $segment(0)
 
-# leak chain, in series from left to right
-set leak_x 42.98
-set leak_y [expr {$mirror_bottom - 1.305}]
-set leak_pitch 15.96
-set leak [device pfet 0.42 14 1 viagt 100]
-foreach name {MLK1 MLK2 MLK3} k {0 1 2} {
-    place $leak $name [expr {$leak_x + $k * $leak_pitch}] $leak_y
+# capacitors to vdd
+# They hang from the mirror's lower rail, which takes their sources, drains and
+# bodies. The gates of P3 to P6 rise on metal4 to their tracks in the mirror, and
+# those of VCN and VCR drop to the channel.
+set cap_y [expr {$mirror_bottom - 0.265 - [ring_offset pfet 10]}]
+set cap_top [expr {$cap_y + [gate_offset pfet 10]}]
+set cap_bottom [expr {$cap_y - [gate_offset pfet 10]}]
+set x 1.2
+foreach {name net} {MCP3 P3 MCP4 P4 MCP5 P5 MCP6 P6 MCVN VCN} {
+    set x [expr {$x + 5.98}]
+    place [device pfet 10 10 1 viagt 100] $name $x $cap_y
+    foreach k {0 1} {
+        tie [strip $x 10 1 $k] [expr {$cap_y + 4.0}] $mirror_bottom
+    }
+    if {[info exists track($net)]} {
+        bar $cap_bottom [expr {$x - 4.98}] [expr {$x + 4.98}]
+        shaft $net $x $cap_bottom h
+    } else {
+        set row [expr {$net eq "P6" ? 1 : 0}]
+        stack $x $cap_top 4 h
+        wire4 $x $cap_top $row_track($row,$net)
+        via3 $x $row_track($row,$net)
+    }
+    set x [expr {$x + 5.98}]
 }
-bar [expr {$leak_y - 0.53}] [expr {$leak_x - 6.98}] [expr {$leak_x + 2 * $leak_pitch + 6.98}]
-foreach k {0 1} {
-    set x [expr {$leak_x + $k * $leak_pitch + 7.145}]
-    rect m1 [expr {$x - 0.115}] [expr {$leak_y - 0.115}] \
-        [expr {$x + $leak_pitch - 14.29 + 0.115}] [expr {$leak_y + 0.115}]
+
+# MCVR is turned so that its width of 20 um lies along the row, which puts its
+# source and drain strips above and below the gate and its gate contacts at the ends
+set x [expr {$x + 11.095}]
+set y [expr {$mirror_bottom - 5.98}]
+place [device pfet 20 10 1 viagl 100] MCVR $x $y 90
+foreach strip {-5.145 5.145} dx {2.0 6.0} {
+    foreach sign {-1 1} {
+        tie [expr {$x + $sign * $dx}] [expr {$y + $strip}] $mirror_bottom h
+    }
 }
-drop LS [expr {$leak_x - 7.145}] $leak_y
-drop SU [expr {$leak_x + 2 * $leak_pitch + 7.145}] $leak_y
-drop VCN [expr {$leak_x + 17.0}] [expr {$leak_y - 0.53}] h
+shaft VCR [expr {$x - 10.32}] $y
 
 # unit row
 # The two halves of M1 in the middle, four of M2 each side and a dummy at each end,
@@ -348,17 +369,17 @@ rect m1 0.35 [expr {$unit_rail - 0.115}] 95.17 [expr {$unit_rail + 0.115}]
 rect m1 0.35 [expr {$vss_rail - 0.115}] [expr {$width - 0.35}] [expr {$vss_rail + 0.115}]
 
 # resistor
-# RD1 and R1 to R19 at L 0.6, then the trim sections RT3A to RT0B and RD2 at L 1.34, all
+# RD1 and R1 to R19 at L 0.6, then the trim sections RT3A to RT0B and RD2 at L 1.48, all
 # at one pitch in one guard ring. The string turns at alternate ends from vr at the top
 # of R1, so TR3, TR2 and TR1 fall on lower links and TR0 on an upper one. The two arrays
 # are flattened, because implants drawn in two cells would leave a gap between them.
-set resistor_y 2.84
+set resistor_y 2.77
 set resistor_pitch 1.89
 set segments 30
 for {set k 0} {$k < $segments} {incr k} {
     set resistor_x($k) [expr {1.535 + $k * $resistor_pitch}]
 }
-foreach {name l first count} {RFIXED 0.6 0 20 RTRIM 1.34 20 10} {
+foreach {name l first count} {RFIXED 0.6 0 20 RTRIM 1.48 20 10} {
     set array [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 \
         w 1.41 l $l nx $count guard 0]
     place $array $name [expr {$resistor_x($first) + ($count - 1) * $resistor_pitch / 2}] $resistor_y
@@ -367,7 +388,7 @@ foreach {name l first count} {RFIXED 0.6 0 20 RTRIM 1.34 20 10} {
     select clear
 }
 
-set ring_height 6.63
+set ring_height 6.77
 set ring_bottom [expr {$resistor_y - $ring_height / 2}]
 set ring_rules [dict merge $sky130::ruleset [dict create plus_diff_type psd \
     plus_contact_type psc sub_type psub guard_sub_surround [dict get $sky130::ruleset sub_surround] \
@@ -377,8 +398,8 @@ box values [um $ring_x] [um $resistor_y] [um $ring_x] [um $resistor_y]
 sky130::guard_ring [expr {($segments - 1) * $resistor_pitch + 1.41 + 1.13}] $ring_height $ring_rules
 
 # links, 1 um of metal1 across both head lengths
-set link_low 1.36
-set link_high 4.32
+set link_low 1.29
+set link_high 4.25
 for {set k 1} {$k < 27} {incr k} {
     set y [expr {$k % 2 ? $link_low : $link_high}]
     set last [expr {$k == 26 ? 28 : $k + 1}]
@@ -405,10 +426,11 @@ foreach x {10.5 30.5 50.5} {
 # taps come down on metal3 to two metal2 straps across the switches, and each switch
 # gate track runs on metal3 under the straps.
 set trim_vss [expr {$ring_bottom - 0.53}]
-set trim_vdd [expr {$bottom + 1.185}]
+set trim_vdd -6.655
 set switch_y [expr {$trim_vss - [ring_offset nfet 5]}]
-set switch_pitch 5.0
-set switch_x(3) 38.5
+set switch_pitch 7.88
+set switch_gate 3.94
+set switch_x(3) 39.2
 for {set k 2} {$k >= 0} {incr k -1} {
     set switch_x($k) [expr {$switch_x([expr {$k + 1}]) + $switch_pitch}]
 }
@@ -418,8 +440,8 @@ set input_y [expr {$switch_y + 0.56}]
 for {set k 0} {$k < 4} {incr k} {
     set gate_track($k) [expr {$switch_y - 0.24 - 0.7 * $k}]
 }
-rect m1 0.35 [expr {$trim_vss - 0.115}] [expr {$switch_x(0) + 2.4}] [expr {$ring_bottom + 0.115}]
-rect m1 0.6 [expr {$trim_vdd - 0.115}] 31.8 [expr {$trim_vdd + 0.115}]
+rect m1 0.35 [expr {$trim_vss - 0.115}] [expr {$switch_x(0) + 3.4}] [expr {$ring_bottom + 0.115}]
+rect m1 0.6 [expr {$trim_vdd - 0.115}] 34.6 [expr {$trim_vdd + 0.115}]
 stack 2.2 $trim_vss 4 h
 stack 0.9 $trim_vdd 4 h
 wire4 0.9 $trim_vdd $bottom_rail
@@ -429,10 +451,10 @@ wire4 0.9 $trim_vdd $bottom_rail
 # pfet's upper one, and its output on a metal2 vertical between the drains.
 set stages {
     0.42 0.42 1    0
-    1    0.5  0.15 2.535
-    1    0.5  0.15 4.645
+    1    0.5  0.5  2.71
+    1    0.5  0.5  5.17
 }
-set bit_pitch 7.18
+set bit_pitch 7.88
 for {set k 0} {$k < 4} {incr k} {
     set base [expr {4.48 + $k * $bit_pitch}]
     set stage 0
@@ -455,11 +477,13 @@ for {set k 0} {$k < 4} {incr k} {
         set low [expr {$y_p + [gate_offset pfet $wp]}]
         set high [expr {$y_n - [gate_offset nfet $wn]}]
         set gate $x
-        if {$l < 0.5} {
+        if {$l <= 0.5} {
             set gate [expr {$source - 0.5}]
             foreach y [list $low $high] {
                 bar $y [expr {$gate - 0.13}] [expr {$x + 0.13}]
             }
+        }
+        if {$l < 0.5} {
             bar [expr {$y_n + [gate_offset nfet $wn]}] [expr {$x - 0.2}] [expr {$x + 0.2}]
             bar [expr {$y_p - [gate_offset pfet $wp]}] [expr {$x - 0.2}] [expr {$x + 0.2}]
         }
@@ -485,18 +509,18 @@ for {set k 0} {$k < 4} {incr k} {
     rect m2 [expr {$output(3) - 0.13}] [expr {$y_p - 0.13}] [expr {$leg + 0.13}] [expr {$y_p + 0.13}]
     wire2 $leg $y_p $gate_track($k)
     via2 $leg $gate_track($k)
-    wire3 $gate_track($k) [expr {$leg - 0.19}] [expr {$switch_x($k) - 2.2}]
+    wire3 $gate_track($k) [expr {$leg - 0.19}] [expr {$switch_x($k) - $switch_gate + 0.3}]
 }
 
 # switches
-# Odd strips are drains and even strips sources. The contacts of the six gates
+# Odd strips are drains and even strips sources. The contacts of the twelve gates
 # alternate between the upper and lower ends, so two bars join outside the ring on
 # the left.
 foreach k {3 2 1 0} {
     set x $switch_x($k)
-    place [device nfet 5 0.15 6 viagt 100] MS$k $x $switch_y
-    for {set strip 0} {$strip <= 6} {incr strip} {
-        set xs [expr {$x + ($strip - 3) * 0.48}]
+    place [device nfet 5 0.15 12 viagt 100] MS$k $x $switch_y
+    for {set strip 0} {$strip <= 12} {incr strip} {
+        set xs [expr {$x + ($strip - 6) * 0.48}]
         set net [expr {$strip % 2 ? $k : $k - 1}]
         if {$net < 0} {
             tie $xs [expr {$switch_y + 2.16}] $trim_vss
@@ -505,11 +529,11 @@ foreach k {3 2 1 0} {
             lappend strap($net) $xs
         }
     }
-    set gate [expr {$x - 2.5}]
+    set gate [expr {$x - $switch_gate}]
     set upper [expr {$switch_y + [gate_offset nfet 5]}]
     set lower [expr {$switch_y - [gate_offset nfet 5]}]
-    bar $upper [expr {$gate - 0.13}] [expr {$x + 1.345}]
-    bar $lower [expr {$gate - 0.13}] [expr {$x + 0.865}]
+    bar $upper [expr {$gate - 0.13}] [expr {$x + 2.785}]
+    bar $lower [expr {$gate - 0.13}] [expr {$x + 2.305}]
     rect m1 [expr {$gate - 0.13}] $lower [expr {$gate + 0.13}] $upper
     stack $gate $gate_track($k) 3
 }
@@ -519,7 +543,7 @@ foreach k {3 2 1 0} {
 # TR0 comes down from its upper link over the dummy RD2.
 set tap(3) $switch_x(3)
 set tap(2) $resistor_x(23)
-set tap(1) [expr {$switch_x(1) + 0.96}]
+set tap(1) $resistor_x(25)
 set tap(0) $resistor_x(29)
 set tap_top(0) $link_high
 foreach k {3 2 1} {
@@ -588,30 +612,39 @@ rect m1 102.6 12.18 122.5 $vss_rail
 # Each row lists name, w, l, drain, gate, source and the side of the drain strip.
 # The nfets hang from the vss rail below the channel and the pfets stand on the vdd
 # rail above it. A source on a rail ties to it, and every other terminal goes to
-# its track.
+# its track, on metal2 where the track lies above the device and on metal4 where
+# it lies below a pfet. N1 and N2 land on their straps under the lower row, and LS
+# on a track of its own over the upper row.
+set track(N1) [dict get $straps N1]
+set track(N2) [dict get $straps N2]
+set track(LS) [expr {$mirror_bottom - 5.2}]
 set lower_row {
+    MCN2 0.42 0.5  N2   PDI VSS  left
+    MCN1 0.42 0.5  N1   PDI VSS  left
     MSN  1    6    SC   VBN VSS  right
     MSNC 1    1    SU   VCN SC   right
     MINJ 0.5  2    VBP  SU  VSS  left
     MCL  0.42 0.5  SU   PDI VSS  left
-    MN1  0.5  0.15 PDB  PD  VSS  left
+    MN1  0.42 1    PDB  PDF VSS  left
     MN2  0.5  0.15 PDI  PDB VSS  left
-    MCBN 1    0.5  VBN  PDI VSS  left
-    MCCN 1    0.5  VCN  PDI VSS  left
-    MCCR 1    0.5  VCR  PDI VSS  left
-    MCK  5    5    VSS  SU  VSS  left
+    MCBN 0.42 0.5  BNS  PDI VSS  left
+    MCCN 0.42 0.5  CNS  PDI VSS  left
+    MCCR 0.42 0.5  CRS  PDI VSS  left
 }
 set upper_row {
-    MSW  1    1    LS   PDI  VDD  left
-    MP1  1    0.15 PDB  PD   VDD  left
+    MSW  0.42 0.5  SU   PDI  LS   left
+    MP1  0.42 1    PDB  PDF  VDD  left
     MP2  1    0.15 PDI  PDB  VDD  left
     MCBP 2    0.5  VBP  PDB  VDD  left
+    MFP  4    4    VDD  PDF  VDD  left
+    MQP  4    4    VDD  PDB  VDD  left
+    MCLS 3    3    VDD  LS   VDD  left
 }
 foreach {rows type start gap rail} [list $lower_row nfet 123.2 0.3 $vss_rail \
         $upper_row pfet 131.22 0.0 $vdd_rail] {
     set side [expr {$type eq "nfet" ? -1 : 1}]
     set guard [expr {$type eq "nfet" ? "viagt" : "viagb"}]
-    set connect [expr {$type eq "nfet" ? "riser" : "drop"}]
+    set connect [expr {$type eq "nfet" ? "riser" : "shaft"}]
     set cursor $start
     foreach {name w l drain gate source drain_side} $rows {
         set half [expr {($l + 0.29) / 2}]
@@ -625,15 +658,22 @@ foreach {rows type start gap rail} [list $lower_row nfet 123.2 0.3 $vss_rail \
         foreach net [list $drain $source] xs [list $x_drain $x_source] {
             if {$net eq "VDD" || $net eq "VSS"} {
                 tie $xs $y $rail
+            } elseif {[info exists track($net)] && $track($net) > $y} {
+                riser $net $xs $y
             } elseif {[info exists track($net)]} {
                 $connect $net $xs $y
             }
         }
 
-        # the gate of a short device is taken out past its source strip
+        # the gate of a short device is taken out past its source strip, and so is
+        # that of a narrow pfet, whose gate and drain pads on metal3 would meet. A
+        # gate whose track lies beyond the device leaves from the far contact.
         set y_gate [expr {$y - $side * [gate_offset $type $w]}]
+        if {($track($gate) - $y) * $side > 0} {
+            set y_gate [expr {2 * $y - $y_gate}]
+        }
         set x_gate $x
-        if {$half < 0.6} {
+        if {$half < 0.6 || ($type eq "pfet" && $w < 0.8)} {
             set x_gate [expr {$x_source + ($x_source > $x ? 0.5 : -0.5)}]
             bar $y_gate [expr {min($x, $x_gate) - 0.13}] [expr {max($x, $x_gate) + 0.13}]
         }
@@ -651,6 +691,78 @@ rect m1 [expr {$start + 0.08}] [expr {$vdd_rail - 0.115}] [expr {$vdd_tap + 0.3}
 lassign $terminal(MSN) drain source y
 rect m1 [expr {$drain - 0.115}] [expr {$y - 0.115}] \
     [expr {[lindex $terminal(MSNC) 1] + 0.115}] [expr {$y + 0.115}]
+foreach {net x} {N1 101.6 N2 122.0} {
+    wire3 $track($net) $x [expr {[lindex [lsort -real $landings($net)] end] + 0.3}] 0.5
+}
+
+# leaker over the upper row
+set leak_x 145.0
+set leak_y [expr {$mirror_bottom - 1.305}]
+place [device pfet 0.42 20 1 viagt 100] MLK $leak_x $leak_y
+tie [expr {$leak_x - 10.145}] $leak_y $mirror_bottom
+riser LS [expr {$leak_x + 10.145}] $leak_y
+shaft VCN 147.0 [expr {$leak_y - 0.53}] h
+set span [lsort -real $landings(LS)]
+wire3 $track(LS) [expr {[lindex $span 0] - 0.3}] [expr {[lindex $span end] + 0.3}]
+
+# clamp and filter resistors
+# One array of nine segments in the band under the cascode nfets, turned like the
+# bleed, with RBN lowest and RIN2 highest. Its ring sets the lower edge of the core.
+# Each string turns at the left end, and its nets leave the right end on metal3 to
+# metal4 verticals. Only RBN also leaves its left end, for the vbn vertical.
+set clamp_x 109.8
+set clamp_y [expr {$bottom + 4.27}]
+place [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
+    w 0.35 l 80 nx 9 guard 1 viagl 100] RC $clamp_x $clamp_y 90
+for {set k 0} {$k < 9} {incr k} {
+    set clamp_segment($k) [expr {$clamp_y + ($k - 4) * 0.83}]
+}
+foreach {end low high} {-1 1 2 -1 3 4 -1 5 6 -1 7 8 1 4 5} {
+    rect m1 [expr {$clamp_x + min($end * 39.945, $end * 42.05)}] \
+        [expr {$clamp_segment($low) - 0.125}] \
+        [expr {$clamp_x + max($end * 39.945, $end * 42.05)}] [expr {$clamp_segment($high) + 0.125}]
+}
+stack [expr {$clamp_x - 41.3}] $clamp_segment(0) 3 h
+wire3 $clamp_segment(0) [expr {$clamp_x - 41.6}] [expr {$vbn_x + 0.3}]
+via3 $vbn_x $clamp_segment(0)
+set bns_x [lindex $terminal(MCBN) 0]
+set crs_x [lindex $terminal(MCCR) 0]
+set cns_x [lindex $terminal(MCCN) 0]
+set clamp_drain [lindex $terminal(MCCN) 2]
+foreach {k net x} [list 0 BNS $bns_x 1 CRS $crs_x 2 VCR 160.7 3 VCN 161.45 6 CNS $cns_x \
+        7 PD 162.95 8 PDF 162.2] {
+    set y $clamp_segment($k)
+    stack [expr {$clamp_x + 41.3}] $y 3 h
+    wire3 $y [expr {$clamp_x + 41.0}] [expr {$x + 0.3}]
+    via3 $x $y
+    if {[info exists track($net)]} {
+        wire4 $x $y $track($net)
+        via3 $x $track($net)
+        lappend landings($net) $x
+    } else {
+        stack $x $clamp_drain 4
+        wire4 $x $y $clamp_drain
+    }
+}
+
+# capacitors of pdb, pdf and su, standing on the array's upper ring
+set clamp_rail [expr {$clamp_segment(8) + 0.74}]
+set x 123.3
+foreach {name w l net lift} {MQN 4 4 PDB 0 MFN 4 4 PDF -1.8 MCK 7 7 SU 2.5} {
+    set half [expr {($l + 1.85) / 2}]
+    set x [expr {$x + $half}]
+    set y [expr {$clamp_rail + 0.53 + [ring_offset nfet $w]}]
+    place [device nfet $w $l 1 viagb 100] $name $x $y
+    foreach sign {-1 1} {
+        tie [expr {$x + $sign * ($l + 0.29) / 2}] $y [expr {$clamp_rail + 0.53}]
+    }
+    shaft $net [expr {$x + $lift}] [expr {$y + [gate_offset nfet $w]}] h
+    set x [expr {$x + $half + 0.3}]
+}
+rect m1 123.3 [expr {$clamp_rail - 0.115}] $x [expr {$clamp_rail + 0.645}]
+stack 122.9 $clamp_rail 4 h
+stack 122.9 $vss_rail 4 h
+wire4 122.9 $clamp_rail $vss_rail
 
 # bias verticals on metal4, with the levels where they meet metal3
 foreach {net x low high levels} [list \
