@@ -707,9 +707,10 @@ wire3 $track(LS) [expr {[lindex $span 0] - 0.3}] [expr {[lindex $span end] + 0.3
 
 # clamp and filter resistors
 # One array of nine segments in the band under the cascode nfets, turned like the
-# bleed, with RBN lowest and RIN2 highest. Its ring sets the lower edge of the core.
+# bleed, with RBN lowest and RIN1 highest. Its ring sets the lower edge of the core.
 # Each string turns at the left end, and its nets leave the right end on metal3 to
-# metal4 verticals. Only RBN also leaves its left end, for the vbn vertical.
+# metal4 verticals. Only RBN also leaves its left end, for the vbn vertical. PD
+# takes the top segment, because next to CNS its edge kicked that node below VSS.
 set clamp_x 109.8
 set clamp_y [expr {$bottom + 4.27}]
 place [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
@@ -730,7 +731,7 @@ set crs_x [lindex $terminal(MCCR) 0]
 set cns_x [lindex $terminal(MCCN) 0]
 set clamp_drain [lindex $terminal(MCCN) 2]
 foreach {k net x} [list 0 BNS $bns_x 1 CRS $crs_x 2 VCR 160.7 3 VCN 161.45 6 CNS $cns_x \
-        7 PD 162.95 8 PDF 162.2] {
+        7 PDF 162.2 8 PD 162.95] {
     set y $clamp_segment($k)
     stack [expr {$clamp_x + 41.3}] $y 3 h
     wire3 $y [expr {$clamp_x + 41.0}] [expr {$x + 0.3}]
