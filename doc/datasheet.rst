@@ -77,6 +77,8 @@ Operating conditions
      - 0.2 pF and the amplifier's own device
      - the benches load every sink with an nfet follower and every source with an nfet diode
 
+The logic supply must be up and the code loaded before the outputs are used. Without the logic supply, PD and every TRIM pin read as low, so the generator runs at code 0 (15.4 uA at tt) and cannot be powered down.
+
 Every output is meant to feed a diode or a cascode of an amplifier's own mirror. The figures below hold for outputs that stay in the pin voltage ranges above.
 
 Performance

@@ -217,3 +217,37 @@ The drawn generator was reviewed once more from its extraction, and the plan for
      - A settling time measured to 90% cannot fail on a falling step, because every output lies above 90% of its new value at once.
      - The code-step bench measures the time until every output stays within 1% of its new value, for rising and falling steps.
      - own row trim_step_settle at every corner (@@SETTLE), and a test of the measurement with a slow falling edge, which a 90% threshold would pass (tests/test_trim_step.py)
+
+Review of the trim and the logic supply
+---------------------------------------
+
+Once the trim, the logic supply and the repairs above were in the schematic, one reviewer was given the specification and the design and nothing else. The reviewer simulated the schematic with decks of its own at tt, slow, fast and the 24 crossings, with PD and TRIM driven by sky130_fd_sc_hd__buf_1 on vlogic: the logic supply up before, after and during the supply ramp and lost while running, PD held through ramps, dips and drops, PD pulses of 20 ns to 4 us at codes 7 and 15, code steps while running, every code at every corner, and the supply, compliance, shunt and power-down rows at codes 0, 7 and 15. No row of the specification failed at code 7. Every code step settled within 1% in 2.81 us or less, every code gave a monotonic current, and the power-down current stayed at 0.0014 uA or less at 85 C with vlogic at 1.62 V. The findings are below. Mismatch, the extraction, 1 ms ramps and code changes during a ramp were not part of this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - No.
+     - Finding
+     - Fix, or reason for none
+     - Test or run
+   * - L1
+     - A TRIM edge from the buffer (80 to 180 ps) kicks the first trim inverter's output 0.25 to 0.47 V beyond the rails at every corner. The whole generator sees 2.36 V on MP1_0 at fast, against the own limit of 2.0 V. No bench measured the device voltage of a code step.
+     - Each TRIM pin has the filter of the PD pin (one res_high_po segment into an nfet capacitor of 32 um²) and the first inverter's output an nfet capacitor of 16 um². The code-step bench then gives 2.0022 V at fast on the schematic, because a switch gate still rises about 20 mV above VDD as it closes. Three further changes did not hold 2.0 V, and they are listed in the design failures.
+     - own row device_voltage_trim on the code-step bench at every corner (@@TRIMDV)
+   * - L2
+     - With PD held high, a 1 us supply ramp couples through the PD filter's capacitor to VDD into PDF and puts 2.010 to 2.025 V on MFN at the 1.62 V corners, and 5 us dips with 100 ns edges give up to 2.35 V. No bench ramped or dipped the supply under power-down.
+     - The filter capacitors of PDF and PDB go to VSS only. The same cases give 1.981 and 1.989 V (the reviewer's decks again on the changed schematic).
+     - own row device_voltage_brownout, whose bench now adds a dip to 0.7 V, a fall to 0 V and a 1 us ramp with PD asserted (@@BROWNOUTDV)
+   * - L3
+     - With the logic supply absent or every TRIM pin low the generator runs at code 0, 15.4 uA at tt and a gm of +48.7% at slow, and PD cannot be asserted. Nothing inside the generator sets a default code.
+     - None in the generator, because a high bit must put its section in. The trim register resets to code 7, and the datasheet requires the logic supply and the code before the outputs are used.
+     - the trim register's reset test, not built yet (pending)
+   * - L4
+     - At the 1.98 V crossings, which the sign-off rows do not run, the brownout and PD release give 1.993 to 1.9999 V, within 7 mV of the own limit.
+     - None. The margin is recorded.
+     - ``make crossings``, which prints device_voltage for ramp_1us, pd_release and brownout at the crossings (@@CROSSDV)
+   * - L5
+     - When the supply falls, the capacitors to VDD take P3 0.61 to 1.14 V and LS up to 1.13 V below VSS. The device voltages stay within 2.0 V, and both are p+ nodes in a well at the falling VDD, so no junction is forward-biased.
+     - None. Only the excursion rows of the ramp and the release judge node excursions, because a falling supply leaves nodes that hold their charge beyond the rails.
+     - own row device_voltage_brownout, which includes a fall to 0 V

@@ -137,3 +137,18 @@ Design rules of the trim band
 -----------------------------
 
 The first layout of the trim band failed DRC on metal spacing. Gate lines of 0.23 um under via pads of 0.26 um left notches of 0.015 um, side-by-side via pairs left narrow gaps of metal2 and metal3, and a lone via3 sat on metal4 below the minimum area. The gate lines were widened to 0.26 um, the gaps between via pairs filled, and a VDD line was added on metal4. The kit's transistor generator takes w per finger, places contacts at a pitch of 0.48 um at L 0.15 um rather than at L + 0.29, and alternates the gate contact between the ends of the fingers, which the switch layout follows.
+
+Filter capacitor to VDD
+-----------------------
+
+The PD filter had one capacitor to VSS (MFN) and one to VDD (MFP), and PDB had the same pair. With PD held high, a 1 us supply ramp coupled through MFP into PDF, which is held only through 150 kOhm, and put 2.010 to 2.025 V on MFN at the 1.62 V corners. A 5 us dip with 100 ns edges under power-down gave 2.35 V. Both filters now have their capacitance to VSS only (MFN and MQN, W 8 um, L 4 um), and the same cases give 1.981 V and 1.989 V on the schematic.
+
+Fast edges on the TRIM pins
+---------------------------
+
+The TRIM pins went straight to the long first inverters, and the 0.1 ns edges of the buffers kicked their outputs 0.25 to 0.47 V beyond the rails, which put 2.36 V on MP1_0 at fast. Each TRIM pin now has the filter of the PD pin (one segment of W 0.35 um and L 80 um into an nfet capacitor of 32 um²), and the first inverter's output carries an nfet capacitor of 16 um².
+
+Switch gates above VDD during code steps
+----------------------------------------
+
+With the filters in, the code-step bench still gives 2.0022 V at fast on the schematic (trim_step at fast, ``--schematic``), where a switch gate rises about 20 mV above VDD as the switch closes, and the section nodes fall up to 0.14 V below VSS as switches open. Three changes were simulated on the schematic with four code steps at fast, at ss, 1.98 V, -40 C, low R and at sf, 1.98 V, 85 C. A third inverter of L 2 um gave 2.005 to 2.043 V, because its weak output let the edges of its input kick the switch gate. An nfet capacitor of 16 um² on each switch gate gave 2.003 to 2.008 V. An nfet capacitor of 32 um² on each section node gave 2.000 to 2.006 V. None of them held 2.0 V, so the third inverter keeps W 1 um and W 0.5 um at L 0.5 um and no capacitor was added. The own row device_voltage_trim stays on the pending list with its best figure until the cause is found.
