@@ -72,14 +72,14 @@ set supply 2.0
 set bias 0.4
 set core_width 163.71
 set core_height 73.57
-set core_depth 8.67
+set core_depth 17.5
 set sinks_x [expr {$core_width - 79.925}]
 set sinks_top 27.58
 set core_bottom 33.6
 set core_y [expr {$core_bottom + $core_depth}]
 set core_top [expr {$core_y + $core_height}]
 set sources_x 2.0
-set sources_y 148.47
+set sources_y 157.3
 set top [expr {$sources_y + 6.775}]
 set left -11.5
 
@@ -96,7 +96,7 @@ set core_vcn_x 97.5
 set core_vbn_x 99.045
 set core_vbp_x 116.0
 set core_vdd_x {0.9 54.57 109.14 162.8}
-set core_trim_x {4.48 12.36 20.24 28.12}
+set core_trim_x {34.555 35.355 36.155 36.955}
 set core_pd_y [expr {$core_y + 18.75}]
 set source_vbp_y [expr {$sources_y - 28.2}]
 set source_vss_x [expr {$sources_x + 8.3}]

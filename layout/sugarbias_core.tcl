@@ -140,9 +140,11 @@ load sugarbias_core
 # one metal3 track for each net of the small devices and runs over the lower ends of
 # the cascodes and the bleed resistor, which use no metal3 there. The trim switches
 # and inverters take a band below y = 0 under the resistor, and the clamp and filter
-# resistors the rest of that band.
+# resistors the rest of that band. The trim input filters fill a band of their own
+# along the lower edge.
 set width 163.71
-set bottom -8.67
+set filter_top -8.67
+set bottom -17.5
 set vss_rail 12.755
 set vdd_rail 20.365
 set mirror_bottom 33.7
@@ -492,10 +494,10 @@ for {set k 0} {$k < 4} {incr k} {
         set output($stage) $drain
     }
 
-    # trim input down to the edge, and each output on to the next gate
+    # filtered input from below, and each output on to the next gate
     set trim_x($k) $input(1)
+    set trimb_x($k) $output(1)
     stack $input(1) $input_y 4
-    wire4 $input(1) [expr {$bottom + 0.2}] $input_y
     foreach from {1 2} {
         set to [expr {$from + 1}]
         via2 $output($from) $jumper_y
@@ -636,8 +638,6 @@ set upper_row {
     MP1  0.42 1    PDB  PDF  VDD  left
     MP2  1    0.15 PDI  PDB  VDD  left
     MCBP 2    0.5  VBP  PDB  VDD  left
-    MFP  4    4    VDD  PDF  VDD  left
-    MQP  4    4    VDD  PDB  VDD  left
     MCLS 3    3    VDD  LS   VDD  left
 }
 foreach {rows type start gap rail} [list $lower_row nfet 123.2 0.3 $vss_rail \
@@ -685,7 +685,9 @@ foreach {rows type start gap rail} [list $lower_row nfet 123.2 0.3 $vss_rail \
         }
     }
 }
-set vdd_tap [expr {$cursor + 0.64}]
+
+# the vdd tap keeps clear of the leaker's vcn shaft at x = 147
+set vdd_tap 149.5
 rect m1 [expr {$start + 0.08}] [expr {$vdd_rail - 0.115}] [expr {$vdd_tap + 0.3}] \
     [expr {$vdd_rail + 0.115}]
 lassign $terminal(MSN) drain source y
@@ -707,12 +709,12 @@ wire3 $track(LS) [expr {[lindex $span 0] - 0.3}] [expr {[lindex $span end] + 0.3
 
 # clamp and filter resistors
 # One array of nine segments in the band under the cascode nfets, turned like the
-# bleed, with RBN lowest and RIN1 highest. Its ring sets the lower edge of the core.
-# Each string turns at the left end, and its nets leave the right end on metal3 to
-# metal4 verticals. Only RBN also leaves its left end, for the vbn vertical. PD
-# takes the top segment, because next to CNS its edge kicked that node below VSS.
+# bleed, with RBN lowest and RIN1 highest, above the trim filter band. Each string
+# turns at the left end, and its nets leave the right end on metal3 to metal4
+# verticals. Only RBN also leaves its left end, for the vbn vertical. PD takes the
+# top segment, because next to CNS its edge kicked that node below VSS.
 set clamp_x 109.8
-set clamp_y [expr {$bottom + 4.27}]
+set clamp_y [expr {$filter_top + 4.27}]
 place [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
     w 0.35 l 80 nx 9 guard 1 viagl 100] RC $clamp_x $clamp_y 90
 for {set k 0} {$k < 9} {incr k} {
@@ -746,24 +748,131 @@ foreach {k net x} [list 0 BNS $bns_x 1 CRS $crs_x 2 VCR 160.7 3 VCN 161.45 6 CNS
     }
 }
 
-# capacitors of pdb, pdf and su, standing on the array's upper ring
+# capacitors of su, pdb and pdf, standing on the array's upper ring
+# MQN and MFN are turned, which keeps their width of 8 um along the row and under
+# the lower row of the start-up devices. Their gates leave the contacts that clear
+# the shafts coming down from the upper row. MFN takes the right end, so the bns
+# vertical beside it passes the slow pdf and not su.
 set clamp_rail [expr {$clamp_segment(8) + 0.74}]
-set x 123.3
-foreach {name w l net lift} {MQN 4 4 PDB 0 MFN 4 4 PDF -1.8 MCK 7 7 SU 2.5} {
-    set half [expr {($l + 1.85) / 2}]
+set cap_rail [expr {$clamp_rail + 0.53}]
+set half [expr {(7 + 1.85) / 2}]
+set x [expr {123.3 + $half}]
+set y [expr {$cap_rail + [ring_offset nfet 7]}]
+place [device nfet 7 7 1 viagb 100] MCK $x $y
+foreach sign {-1 1} {
+    tie [expr {$x + $sign * (7 + 0.29) / 2}] $y $cap_rail
+}
+shaft SU [expr {$x + 2.5}] [expr {$y + [gate_offset nfet 7]}] h
+set x [expr {$x + $half + 0.3}]
+foreach {name w l net side} {MQN 8 4 PDB 1 MFN 8 4 PDF -1} {
+    set half [expr {$w / 2 + 1.05}]
     set x [expr {$x + $half}]
-    set y [expr {$clamp_rail + 0.53 + [ring_offset nfet $w]}]
-    place [device nfet $w $l 1 viagb 100] $name $x $y
+    set y [expr {$cap_rail + $l / 2 + 0.715}]
+    place [device nfet $w $l 1 viagr 100] $name $x $y 90
     foreach sign {-1 1} {
-        tie [expr {$x + $sign * ($l + 0.29) / 2}] $y [expr {$clamp_rail + 0.53}]
+        tie [expr {$x + $sign * 2.0}] [expr {$y + $sign * ($l + 0.29) / 2}] $cap_rail h
     }
-    shaft $net [expr {$x + $lift}] [expr {$y + [gate_offset nfet $w]}] h
+    shaft $net [expr {$x + $side * [gate_offset nfet $w]}] $y
     set x [expr {$x + $half + 0.3}]
 }
 rect m1 123.3 [expr {$clamp_rail - 0.115}] $x [expr {$clamp_rail + 0.645}]
 stack 122.9 $clamp_rail 4 h
 stack 122.9 $vss_rail 4 h
 wire4 122.9 $clamp_rail $vss_rail
+
+# trim input filters
+# The four RIN segments share one ring in the middle of the band, with TRIM at the
+# left end and TRIMF at the right. MQN_0 to MQN_3 stand under their inverter columns,
+# and MFN_0 to MFN_3, turned, beyond the right end. TRIMF goes back to the inverters
+# on a metal3 channel over the ring, and the TRIM exits stay below that channel.
+# Every TRIMF track has a vss track on either side: unshielded, 12 fF between
+# neighbours pulled a low TRIMF 43 mV below VSS when the other bits fell, which put
+# 2.02 V across the first pfet at fast.
+set filter_rail [expr {$bottom + 0.265}]
+set filter_y [expr {$bottom + 2.25}]
+set filter_x [expr {$trimb_x(3) + 2.98 + 0.3 + 42.91}]
+set filter_left [expr {$filter_x - 41.3}]
+set filter_right [expr {$filter_x + 41.3}]
+set drain_y [expr {$trim_vdd + [ring_offset pfet 0.42]}]
+place [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
+    w 0.35 l 80 nx 4 guard 1 viagr 100] RIN $filter_x $filter_y 90
+for {set k 0} {$k < 4} {incr k} {
+    set filter_segment($k) [expr {$filter_y + (1.5 - $k) * 0.83}]
+    set filter_track($k) [expr {$bottom + 4.2 + 1.4 * $k}]
+    set shield_track($k) [expr {$bottom + 4.9 + 1.4 * $k}]
+    set pin_x($k) [expr {$filter_left + 0.9 + 0.8 * $k}]
+    set riser_x($k) [expr {$filter_right - 0.7 - 1.4 * $k}]
+}
+
+# output capacitors on trimb
+for {set k 0} {$k < 4} {incr k} {
+    set x $trimb_x($k)
+    set y [expr {$filter_rail + [ring_offset nfet 4]}]
+    place [device nfet 4 4 1 viagb 100] MQN_$k $x $y
+    foreach sign {-1 1} {
+        tie [expr {$x + $sign * 2.145}] $y $filter_rail
+    }
+    set gate [expr {$y + [gate_offset nfet 4]}]
+    via1 $x $gate h
+    wire2 $x $gate $drain_y
+}
+
+# input capacitors on trimf
+set x [expr {$filter_x + 42.91 + 0.3}]
+for {set k 0} {$k < 4} {incr k} {
+    set x [expr {$x + 5.05}]
+    set y [expr {$filter_rail + 2.715}]
+    place [device nfet 8 4 1 viagr 100] MFN_$k $x $y 90
+    foreach sign {-1 1} {
+        tie [expr {$x + $sign * 2.0}] [expr {$y + $sign * 2.145}] $filter_rail h
+    }
+    set gate_x($k) [expr {$x - 4.275}]
+    set cap_y $y
+    set x [expr {$x + 5.05 + 0.3}]
+}
+rect m1 0.35 [expr {$filter_rail - 0.115}] $x [expr {$filter_rail + 0.115}]
+stack 2.2 $filter_rail 4 h
+
+# each trim input leaves the left end on metal2 for its pin
+foreach k {0 1 2 3} {
+    set y $filter_segment($k)
+    via1 $filter_left $y h
+    rect m2 [expr {$filter_left - 0.13}] [expr {$y - 0.14}] [expr {$pin_x($k) + 0.14}] \
+        [expr {$y + 0.14}]
+    via2 $pin_x($k) $y
+    rect m3 [expr {$pin_x($k) - 0.3}] [expr {$y - 0.21}] [expr {$pin_x($k) + 0.3}] [expr {$y + 0.21}]
+    via3 $pin_x($k) $y
+    wire4 $pin_x($k) [expr {$bottom + 0.2}] $y
+}
+
+# each filtered input leaves the right end on metal2 and climbs to its channel
+# track, which runs back to the first inverter and on to its own capacitor. TRIMF0
+# takes the top segment and the lowest track, so no track passes over the gate of
+# another bit's capacitor.
+foreach k {0 1 2 3} {
+    set y $filter_segment($k)
+    via1 $filter_right $y h
+    rect m2 [expr {$riser_x($k) - 0.14}] [expr {$y - 0.14}] [expr {$filter_right + 0.13}] \
+        [expr {$y + 0.14}]
+    via2 $riser_x($k) $y
+    rect m3 [expr {$riser_x($k) - 0.3}] [expr {$y - 0.21}] [expr {$riser_x($k) + 0.3}] \
+        [expr {$y + 0.21}]
+    via3 $riser_x($k) $y
+    wire4 $riser_x($k) $y $filter_track($k)
+    via3 $riser_x($k) $filter_track($k)
+    wire3 $filter_track($k) [expr {$trim_x($k) - 0.3}] [expr {$gate_x($k) + 0.3}] 0.3
+    via3 $trim_x($k) $filter_track($k)
+    wire4 $trim_x($k) $filter_track($k) $input_y
+    via3 $gate_x($k) $filter_track($k)
+    wire4 $gate_x($k) $cap_y $filter_track($k)
+    stack $gate_x($k) $cap_y 4
+}
+
+# shields, tied to the vss vertical at the left edge
+foreach k {0 1 2 3} {
+    wire3 $shield_track($k) 2.0 [expr {$gate_x(3) + 0.6}] 0.3
+    via3 2.2 $shield_track($k)
+}
 
 # bias verticals on metal4, with the levels where they meet metal3
 foreach {net x low high levels} [list \
@@ -773,7 +882,7 @@ foreach {net x low high levels} [list \
     VCN 90.225 $track(VCN) $cascode_drain [list $track(VCN)] \
     VCR 94.685 $track(VCR) $cascode_drain [list $track(VCR)] \
     VCR $vcr_x [lindex $gates 1] $track(VCR) [list $track(VCR) 2.5] \
-    VBP $vbp_x [expr {$bottom + 0.2}] [expr {$y_row(2) + 5.87}] [list $cascode_drain $track(VBP) 4.0] \
+    VBP $vbp_x 4.0 [expr {$top - 0.2}] [list $cascode_drain $track(VBP) 4.0] \
 ] {
     wire4 $x $low $high
     foreach y $levels {
@@ -805,9 +914,9 @@ pin VSS 2 m4 2.0 $bottom 2.4 [expr {$bottom + 0.6}]
 pin PD 3 m3 [expr {$width - 0.6}] [expr {$track(PD) - 0.2}] $width [expr {$track(PD) + 0.2}]
 pin VBN 4 m4 [expr {$vbn_x - 0.2}] $bottom [expr {$vbn_x + 0.2}] [expr {$bottom + 0.6}]
 pin VCN 5 m4 [expr {$vcn_x - 0.2}] $bottom [expr {$vcn_x + 0.2}] [expr {$bottom + 0.6}]
-pin VBP 6 m4 [expr {$vbp_x - 0.2}] $bottom [expr {$vbp_x + 0.2}] [expr {$bottom + 0.6}]
+pin VBP 6 m4 [expr {$vbp_x - 0.2}] [expr {$top - 0.6}] [expr {$vbp_x + 0.2}] $top
 for {set k 0} {$k < 4} {incr k} {
-    pin TRIM$k [expr {7 + $k}] m4 [expr {$trim_x($k) - 0.2}] $bottom [expr {$trim_x($k) + 0.2}] \
+    pin TRIM$k [expr {7 + $k}] m4 [expr {$pin_x($k) - 0.2}] $bottom [expr {$pin_x($k) + 0.2}] \
         [expr {$bottom + 0.6}]
 }
 
