@@ -244,7 +244,7 @@ Layout
 .. image:: layout/sugarbias.png
    :alt: sugarbias top layout
 
-The top measures 175.2 by 141.0 um (24,700 um², budget 40,000 um²). The core is in the middle, the sink bank below its right half and the source bank above it. VBN, VCN and VBP run on metal4 from the core to the banks and cross only the supply trunks. VDD (above the core) and VSS (below it) are 2 um metal3 trunks. The sink outputs leave at the bottom edge on metal2, the source outputs at the top edge on metal3, VDD and PD on the right edge and VSS on the left edge, all labelled on metal.
+The top measures 175.2 by 164.1 um (28,748 um², budget 40,000 um²). The core is in the middle, the sink bank below its right half and the source bank above it. VBN, VCN and VBP run on metal4 from the core to the banks and cross only the supply trunks. VDD (above the core) and VSS (below it) are 2 um metal3 trunks. The sink outputs leave at the bottom edge on metal2, the source outputs at the top edge on metal3, VDD and PD on the right edge, VSS on the left edge and TRIM0 to TRIM3 at the bottom edge, all labelled on metal.
 
 .. list-table::
    :header-rows: 1
@@ -254,13 +254,13 @@ The top measures 175.2 by 141.0 um (24,700 um², budget 40,000 um²). The core i
      - DRC
      - LVS
    * - sugarbias (top)
-     - 24700
+     - 28748
      - no violation
-     - 140 devices and 19 ports match
+     - 202 devices and 23 ports match
    * - sugarbias_core
-     - 11127
+     - 14909
      - no violation
-     - 80 devices and 6 ports match
+     - 142 devices and 10 ports match
    * - sugarbias_sinks
      - 2027
      - no violation
@@ -328,69 +328,69 @@ The parameter file holds one name and value per line in SI units, and ``#`` star
    * - ``sink_i0``
      - uA
      - 1 to 100
-     - 10.102
-     - 10.227
-     - 9.457
+     - 9.930
+     - 10.090
+     - 9.271
    * - ``sink_kv``
      - 1/V
      - -1 to 1
-     - 1.19e-03
-     - 1.01e-03
-     - 1.63e-03
+     - 2.21e-03
+     - 2.28e-03
+     - 2.55e-03
    * - ``sink_kt1``
      - 1/K
      - -0.01 to 0.01
-     - 3.435e-03
-     - 4.719e-03
-     - 2.730e-03
+     - 3.373e-03
+     - 4.671e-03
+     - 2.666e-03
    * - ``sink_kt2``
      - 1/K²
      - -1e-4 to 1e-4
-     - 9.89e-07
-     - 2.89e-06
-     - 4.13e-07
+     - 7.03e-07
+     - 2.37e-06
+     - 1.89e-07
    * - ``source_i0``
      - uA
      - 1 to 100
-     - 10.234
-     - 10.276
-     - 9.631
+     - 10.063
+     - 10.141
+     - 9.443
    * - ``source_kv``
      - 1/V
      - -1 to 1
-     - -5.50e-03
-     - -6.85e-03
-     - -4.57e-03
+     - -4.62e-03
+     - -5.73e-03
+     - -3.78e-03
    * - ``source_kt1``
      - 1/K
      - -0.01 to 0.01
-     - 3.344e-03
-     - 4.627e-03
-     - 2.634e-03
+     - 3.283e-03
+     - 4.580e-03
+     - 2.569e-03
    * - ``source_kt2``
      - 1/K²
      - -1e-4 to 1e-4
-     - 8.01e-07
-     - 2.63e-06
-     - 2.50e-07
+     - 5.20e-07
+     - 2.12e-06
+     - 2.68e-08
    * - ``vdd_start``
      - V
      - 0.3 to 1.62
-     - 1.277
-     - 1.362
-     - 1.189
+     - 1.274
+     - 1.360
+     - 1.187
    * - ``delay_start``
      - us
      - 0 to 100
-     - 2.64
-     - 2.83
-     - 2.79
+     - 3.04
+     - 2.95
+     - 3.52
    * - ``delay_release``
      - us
      - 0 to 100
-     - 3.62
-     - 3.09
-     - 3.59
+     - 2.81
+     - 3.15
+     - 3.44
 
 A chip-level testbench instantiates the model and points it at the parameter file of the corner it simulates:
 
@@ -400,7 +400,7 @@ A chip-level testbench instantiates the model and points it at the parameter fil
        .VDD(vdd), .TEMP(temp), .PD(pd),
        .ISNK0(isnk[0]), ...);
 
-It runs in Icarus Verilog 12 and 13 with ``-g2012``. The model bench of the sign-off (``benches/model.py``) fits the parameters from transient runs of the extracted top at the corner, with every output held at 0.9 V: five supplies from 1.62 to 1.98 V at three temperatures, a slow ramp for the start supply, and for the delays a 1 us ramp, a PD pulse of 4 us, PD pulses of 10 ns to 1 us and supply drops to 0 V held for 0 to 10 us. A PD pulse of a few tens of nanoseconds empties VBN and VCN but leaves VBP half way to VDD, and the core then takes up to 3.6 us to recover, against 1.5 to 2.8 us after a long power-down. Each delay in the parameter file is therefore the longest over these events, so after any of them the model gives current no earlier than the transistors, and after a long power-down it is late by up to 2.1 us (``make model-parameters``, run ``build/model_parameters``). It then runs the model in Icarus at the corner's own point and at 20 or 21 points that it was not fitted on, and compares every one of the sixteen outputs with the transistors. Its worst difference is the figure model.error, 0.083% at tt, 0.177% at slow and 0.187% at fast in the sign-off run of 2026-12-25, against 3%. ``make test`` runs a self-checking testbench of the model (tests/model) and checks that every malformed parameter file of tests/cases/model is refused.
+It runs in Icarus Verilog 12 and 13 with ``-g2012``. The model bench of the sign-off (``benches/model.py``) fits the parameters from transient runs of the extracted top at the corner, with every output held at 0.9 V: five supplies from 1.62 to 1.98 V at three temperatures, a slow ramp for the start supply, and for the delays a 1 us ramp, a PD pulse of 4 us, PD pulses of 10 ns to 1 us and supply drops to 0 V held for 0 to 10 us. A PD pulse of a few tens of nanoseconds empties VBN and VCN but leaves VBP half way to VDD, and the core then takes up to 3.4 us to recover, against 1.2 to 2.3 us after a long power-down. Each delay in the parameter file is therefore the longest over these events, so after any of them the model gives current no earlier than the transistors, and after a long power-down it is late by up to 2.2 us (``make model-parameters``, run ``build/model_parameters``). It then runs the model in Icarus at the corner's own point and at 20 or 21 points that it was not fitted on, and compares every one of the sixteen outputs with the transistors. Its worst difference is the figure model.error, @@MODELERR, against 3%. ``make test`` runs a self-checking testbench of the model (tests/model) and checks that every malformed parameter file of tests/cases/model is refused.
 
 The model leaves out the mismatch between outputs, the output conductance (every pin is taken at 0.9 V), the start-up overshoot and the supply ripple. Between ``vdd_start`` and 1.62 V it extrapolates the law, and on a slow supply ramp the real outputs rise gradually from about 1.1 V while the model steps up once the delay has passed. A dip of the supply below 1.62 V is therefore outside what the model describes: in a 5 us dip to 1.2 V the real outputs fall to 55 to 72% while the model holds them or turns them off, depending on the corner's ``vdd_start`` (review run of 2026-12-25, listed in the design review).
 

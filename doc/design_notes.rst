@@ -461,11 +461,11 @@ Each cell is drawn by one Magic Tcl script under layout/ from the kit's device g
      - DRC
      - LVS
    * - sugarbias_core
-     - 11127
+     - 14909
      - 15000
-     - 1655
+     - 2115
      - no violation
-     - 80 devices and 6 ports match
+     - 142 devices and 10 ports match
    * - sugarbias_sinks
      - 2027
      - 8000
@@ -479,11 +479,11 @@ Each cell is drawn by one Magic Tcl script under layout/ from the kit's device g
      - no violation
      - 30 devices and 11 ports match
    * - sugarbias (top)
-     - 24700
+     - 28748
      - 40000
-     - 3012
+     - 3486
      - no violation
-     - 140 devices and 19 ports match
+     - 202 devices and 23 ports match
 
 The figures come from the sign-off runs of signoff/sugarbias_core.toml, signoff/sugarbias_sinks.toml, signoff/sugarbias_sources.toml and signoff/sugarbias_top.toml made by ``.ci/run`` on 2026-12-25, which also check DRC with the kit's KLayout deck and Magic's full rules (antenna rules are not run). Each cell's configuration carries one more row on the block alone: the core's supply current after a 1 us ramp (33.1 to 35.7 uA, limit 20 to 70 uA), the same figure for the whole top (33.1 to 35.7 uA) and each bank's largest copy error against its reference current (sinks 0.099%, sources 0.28%, limit 2%). The sink bank's configuration plants a layout fault in which one unit half of output 3 lands on the inner net of output 4, and the core's one in which the start-up sensor's gate lands on the VBP track. LVS catches both. The models configuration plants two faults in the layout scripts that only simulation can catch, because it runs no LVS: the start-up injector's drain on the VBN track in place of VBP, which never starts the core (supply_change 100%), and a missing via1 on one drain strip of source 5, which takes 10% off that output and moves model.error to 9.8% at tt against 3% (sign-off run of 2026-12-25).
 
@@ -496,16 +496,18 @@ The figures come from the sign-off runs of signoff/sugarbias_core.toml, signoff/
 .. image:: layout/sugarbias_sources.png
    :alt: sugarbias_sources layout
 
-The core's nine pfets of W 111 um (M3, M4, M5, M6 and the two dummies) form a 3 by 3 square. Each half of M3 and of M4 sits diagonally opposite its twin, M5's halves lie above and below M6, and the dummies close the ends of the middle row. Below it, one row holds MD1, four halves of M2, the two halves of M1, four more halves of M2 and MD2, so M1 sits at the centre of M2. The 24 resistor segments lie side by side between their two dummies. The start-up, power-down and bias devices are placed in two plain rows beside them.
+The core's nine pfets of W 111 um (M3, M4, M5, M6 and the two dummies) form a 3 by 3 square. Each half of M3 and of M4 sits diagonally opposite its twin, M5's halves lie above and below M6, and the dummies close the ends of the middle row. Below it, one row holds MD1, four halves of M2, the two halves of M1, four more halves of M2 and MD2, so M1 sits at the centre of M2. The pfet capacitors of P3 to P6, VCN and VCR hang in one row from the mirror block. The resistor is one row of 19 short segments and nine long trim segments, the sections at its VSS end, between a short and a long dummy. The start-up, power-down and bias devices are placed in plain rows beside them.
+
+The trim switches and their inverters take a band along the core's lower edge under the resistor, one column for each bit. The four TRIM filter segments share one ring below them, and each filtered node runs back to its first inverter on a metal3 track with a VSS track on either side, because neighbouring filter nodes coupled about 12 fF without the shields and pulled TRIMF3 43 mV below VSS. The clamp and PD filter segments share another ring, with PD on the segment nearest the top, because 0.93 fF from the PD wire onto the VCN clamp node put 2.015 V across MCCN at fast. TRIM0 to TRIM3 leave the core at its lower edge on labelled metal4.
 
 Each bank has two unit rows and a cascode row. The two halves of every output lie point-symmetrically about the bank's centre, dummies close every row, and the cascodes have a row of their own.
 
-The top script (layout/sugarbias.tcl) reads each cell from its own build folder and renames the devices that Magic generated for it at once, because the three builds name their generated devices independently and one name could otherwise stand for two different devices. The core is placed in the middle, the sink bank below its right half, flipped so that its outputs face the bottom edge, and the source bank above the core, flipped so that its outputs face the top edge. VBN, VCN and VBP run on metal4 with a width of 0.4 um and cross only the supply trunks, which are 2 um of metal3 below (VSS) and above (VDD) the core. The sink bank's VCN pin lies on its output edge, so VCN runs under the bank and up its left side, about 58 um in all. The top measures 175.2 by 141.0 um (24,700 um², budget 40,000 um²). Its own configuration, signoff/sugarbias_top.toml, holds the area and the supply current of the whole generator after a 1 us ramp (limit 20 to 70 uA).
+The top script (layout/sugarbias.tcl) reads each cell from its own build folder and renames the devices that Magic generated for it at once, because the three builds name their generated devices independently and one name could otherwise stand for two different devices. The core is placed in the middle, the sink bank below its right half, flipped so that its outputs face the bottom edge, and the source bank above the core, flipped so that its outputs face the top edge. VBN, VCN and VBP run on metal4 with a width of 0.4 um and cross only the supply trunks, which are 2 um of metal3 below (VSS) and above (VDD) the core. The sink bank's VCN pin lies on its output edge, so VCN runs under the bank and up its left side, about 58 um in all. The top measures 175.2 by 164.1 um (28,748 um², budget 40,000 um²). TRIM0 to TRIM3 leave it at the lower edge on labelled metal4. Its own configuration, signoff/sugarbias_top.toml, holds the area and the supply current of the whole generator after a 1 us ramp (limit 20 to 70 uA).
 
 .. image:: layout/sugarbias.png
    :alt: sugarbias top layout
 
-Extraction of the top gives the bias nets the capacitances below (``signoff extract signoff/sugarbias_top.toml``). The routes add only a few femtofarads to what the three cells carry already, against the 30 fF that each of them was given as an estimate before the top was drawn.
+Extraction of the top gives the bias nets the capacitances below (``signoff extract signoff/sugarbias_top.toml`` of the drawn top as committed).
 
 .. list-table::
    :header-rows: 1
@@ -513,19 +515,21 @@ Extraction of the top gives the bias nets the capacitances below (``signoff extr
    * - Net
      - Total (fF)
      - To VSS (fF)
-     - Added by the top's routes (fF)
    * - VBN
-     - 163.6
-     - 115.3
-     - 2.8
+     - 168.2
+     - 120.5
    * - VCN
-     - 119.4
-     - 40.6
-     - 5.3
+     - 129.0
+     - 42.7
    * - VBP
-     - 741.1
-     - 23.1
-     - 7.4
+     - 743.2
+     - 22.8
+   * - PD
+     - 6.0
+     - 2.1
+   * - TRIM0 to TRIM3
+     - 6.4 to 8.7
+     - 0.8 to 2.5
 
 Real-number model
 -----------------

@@ -237,7 +237,7 @@ Once the trim, the logic supply and the repairs above were in the schematic, one
      - own row device_voltage_trim on the code-step bench at every corner (@@TRIMDV)
    * - L2
      - With PD held high, a 1 us supply ramp couples through the PD filter's capacitor to VDD into PDF and puts 2.010 to 2.025 V on MFN at the 1.62 V corners, and 5 us dips with 100 ns edges give up to 2.35 V. No bench ramped or dipped the supply under power-down.
-     - The filter capacitors of PDF and PDB go to VSS only. The same cases give 1.981 and 1.989 V (the reviewer's decks again on the changed schematic).
+     - The filter capacitors of PDF and PDB go to VSS only. The reviewer's decks, run again on the changed schematic at tt, slow, fast and ss and ff at 1.62 V, 85 C, high R, give 1.815 to 1.992 V.
      - own row device_voltage_brownout, whose bench now adds a dip to 0.7 V, a fall to 0 V and a 1 us ramp with PD asserted (@@BROWNOUTDV)
    * - L3
      - With the logic supply absent or every TRIM pin low the generator runs at code 0, 15.4 uA at tt and a gm of +48.7% at slow, and PD cannot be asserted. Nothing inside the generator sets a default code.

@@ -141,7 +141,7 @@ The first layout of the trim band failed DRC on metal spacing. Gate lines of 0.2
 Filter capacitor to VDD
 -----------------------
 
-The PD filter had one capacitor to VSS (MFN) and one to VDD (MFP), and PDB had the same pair. With PD held high, a 1 us supply ramp coupled through MFP into PDF, which is held only through 150 kOhm, and put 2.010 to 2.025 V on MFN at the 1.62 V corners. A 5 us dip with 100 ns edges under power-down gave 2.35 V. Both filters now have their capacitance to VSS only (MFN and MQN, W 8 um, L 4 um), and the same cases give 1.981 V and 1.989 V on the schematic.
+The PD filter had one capacitor to VSS (MFN) and one to VDD (MFP), and PDB had the same pair. With PD held high, a 1 us supply ramp coupled through MFP into PDF, which is held only through 150 kOhm, and put 2.010 to 2.025 V on MFN at the 1.62 V corners. A 5 us dip with 100 ns edges under power-down gave 2.35 V. Both filters now have their capacitance to VSS only (MFN and MQN, W 8 um, L 4 um), and the same cases give 1.992 V at most on the schematic.
 
 Fast edges on the TRIM pins
 ---------------------------
