@@ -14,7 +14,7 @@ R is 19 fixed segments in series with four binary trim sections at its VSS end. 
 
 At power-up a leaker gated by VCN pulls the start-up node SU high and an injector pulls VBP down until the core conducts. A sensor gated by VBN, in series with a cascode gated by VCN, then clears SU. A bleed of about 650 kOhm lets VCN fall whenever the supply collapses, so the sensor opens and the start-up acts again after a supply dip, even while the bank gates still hold VBN. Power-down clamps VBN, VCN and VCR to VSS through resistors and VBP to VDD, opens the leaker and clamps SU, so on release the core is in its zero state and starts again as at power-up. PD and each TRIM pin enter through a long-channel inverter, which draws almost nothing when the logic supply lies up to 0.36 V below VDD.
 
-The outputs overshoot during start-up and settle within about 3 us. The peak output current is 21.6 to 33.4 uA after a 1 us ramp or PD release at the three corners (extracted, sign-off run of 2026-12-25). A load that cannot take three times its bias current for a microsecond should be held off until the start-up delay has passed.
+The outputs overshoot during start-up and settle within about 3 us. The peak output current is 23.4 to 36.4 uA after a 1 us ramp or PD release at the three corners (extracted, sign-off run of 2026-12-25). A load that cannot take three times its bias current for a microsecond should be held off until the start-up delay has passed.
 
 Pins
 ----
@@ -84,7 +84,7 @@ Every output is meant to feed a diode or a cascode of an amplifier's own mirror.
 Performance
 -----------
 
-The sign-off run of ``.ci/run`` in a clean clone on 2026-12-25 (``make check``, 461 s on eight cores) gives the figures below over the tt, slow (ss, 1.62 V, -40 C, low R) and fast (ff, 1.98 V, 85 C, high R) corners. Every figure is from one extraction of the drawn top (capacitance only), except the start-up path current, which is a device current inside the core and is read on the schematic, and the model's agreement, which compares the model with the extracted top. signoff's own table marks the rows "met on the schematic" only because the benches drive PD from a kit standard cell (sky130_fd_sc_hd__buf_1) that has no layout.
+The sign-off run of ``.ci/run`` in a clean clone on 2026-12-25 (``make check``, 626 s on eight cores) gives the figures below over the tt, slow (ss, 1.62 V, -40 C, low R, logic supply 1.98 V) and fast (ff, 1.98 V, 85 C, high R, logic supply 1.62 V) corners, at code 7 unless a row names the trim. Every figure is from one extraction of the drawn top (capacitance only), except the start-up path current, which is a device current inside the core and is read on the schematic, and the model's agreement, which compares the model with the extracted top. PD and TRIM0 to TRIM3 are driven in every bench by sky130_fd_sc_hd__buf_1 on the logic supply, taken from the kit's layout with its capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -96,37 +96,37 @@ The sign-off run of ``.ci/run`` in a clean clone on 2026-12-25 (``make check``, 
      - From
    * - Output current of every output, held at 0.9 V
      - 9.2 to 10.8 uA
-     - 10.23 uA
+     - 9.93 to 10.06 uA
      - tt
      - extracted
    * - gm of the test device against its typical value
      - within 25%
-     - +20.7%
+     - +20.8%
      - slow
      - extracted
    * - gm of the test device, every one of 40 mismatch samples (own row)
      - within 25%
-     - +23.2%
+     - +24.1%
      - slow
      - extracted
    * - Mismatch sigma, worst of the eight sinks (40 samples)
      - 1.0%
-     - 0.52%
+     - 0.49%
      - slow
      - extracted
    * - Mismatch sigma, worst of the eight sources (40 samples)
      - 1.0%
-     - 0.66%
+     - 0.71%
      - slow
      - extracted
    * - Output change over 1.62 to 1.98 V
      - 2%
-     - 0.25%
+     - 0.21%
      - slow
      - extracted
    * - Sink change over 0.5 to 1.3 V, 1.62 V, -40 C
      - 2%
-     - 0.051%
+     - 0.052%
      - slow
      - extracted
    * - Source change over 0.3 to 1.0 V, 1.62 V, -40 C
@@ -136,7 +136,7 @@ The sign-off run of ``.ci/run`` in a clean clone on 2026-12-25 (``make check``, 
      - extracted
    * - Settling to 90% after a 1 us supply ramp
      - 10 us
-     - 2.72 us
+     - 2.83 us
      - slow
      - extracted
    * - Settling to 90% after a 1 ms supply ramp
@@ -146,27 +146,27 @@ The sign-off run of ``.ci/run`` in a clean clone on 2026-12-25 (``make check``, 
      - extracted
    * - Settling to 90% after PD release
      - 10 us
-     - 2.76 us
+     - 2.30 us
      - slow
      - extracted
    * - Settling with 2 pF across R
      - 10 us
-     - 2.76 us
+     - 2.84 us
      - slow
      - extracted
    * - Ripple with 2 pF across R, peak to peak
      - 1%
-     - 4.8e-5%
+     - 2.1e-6%
      - slow
      - extracted
    * - Settling and ripple with 30 pF across R (own rows)
      - 10 us, 1%
-     - 4.09 us, 4.6e-5%
+     - 4.20 us, 2.1e-6%
      - slow
      - extracted
    * - Recovery from 5 us dips to 0.7, 0.85 and 1.0 V (own row)
      - 10 us
-     - 1.91 us
+     - 1.90 us
      - slow
      - extracted
    * - Restart after 10 us, 100 us or 1 ms at 0 V (own row)
@@ -174,30 +174,55 @@ The sign-off run of ``.ci/run`` in a clean clone on 2026-12-25 (``make check``, 
      - 2.67 us
      - slow
      - extracted
-   * - Start-up node above VDD, 1 us ramp and PD release (own rows)
+   * - Start-up node beyond VDD or VSS, 1 us ramp and PD release (own rows)
      - 0.3 V
-     - 0.026 V
-     - tt
+     - 0.014 V
+     - slow
      - extracted
-   * - Start-up node below VSS, 1 us ramp and PD release (own rows)
+   * - Any node beyond VDD or VSS, 1 us ramp and PD release (own rows)
      - 0.3 V
-     - 0.072 V
+     - 0.088 V
+     - slow
+     - extracted
+   * - Largest voltage across a transistor: 1 us ramp, PD release, dips, code steps (own rows)
+     - 2.0 V
+     - 1.983, 1.996, 1.997, 1.9998 V
      - fast
      - extracted
    * - Supply current, outputs excluded, 1.8 V, 27 C
      - 70 uA
-     - 35.3 uA
+     - 34.7 uA
      - tt
      - extracted
-   * - Supply current with PD asserted, 85 C
+   * - Supply current with PD asserted, 85 C, logic supply 1.62 V at fast
      - 1 uA
-     - 0.053 uA
+     - 0.0044 uA
+     - fast
+     - extracted
+   * - Trimmed gm at 1.8 V and 27 C (own row)
+     - within 1.5%
+     - +0.71% (code 12)
+     - slow
+     - extracted
+   * - Trimmed gm at the corner's supply and temperature (own row)
+     - within 8%
+     - +6.76%
+     - slow
+     - extracted
+   * - Smallest and largest gm step between neighbouring codes (own rows)
+     - at least 1%, at most 3.5%
+     - 1.96%, 3.30%
+     - slow
+     - extracted
+   * - Settling within 1% after a code step, and lowest current over its settled value (own rows)
+     - 10 us, at least 0.5
+     - 2.94 us, 0.978
      - fast
      - extracted
    * - Model against transistors, output current
      - 3%
-     - 0.19%
-     - fast
+     - 0.20%
+     - slow
      - model against extracted
    * - Start-up path current once running (stretch)
      - 100 nA
@@ -207,7 +232,7 @@ The sign-off run of ``.ci/run`` in a clean clone on 2026-12-25 (``make check``, 
 
 The sources carry 1.3% more than the sinks at tt. Over the crossings below the ratio moves from -1.1% (sf, 1.98 V, 85 C) to +5.0% (fs, 1.62 V, -40 C), because the pfet mirror of the core (L 5 um) and the source units (L 2.5 um) have different lengths, so their thresholds part at the skewed corners. No row limits it.
 
-Over the 24 crossings of process, supply, temperature and resistor corner (``make crossings``, extracted top, run ``build/crossings``), every row that the run holds to the limits above is met. The worst figures there are a supply change of 0.37%, a sink compliance of 0.25%, settling of 3.11 us (4.92 us with 30 pF across R) and a supply current of 58.5 uA at ss, 1.98 V, 85 C, low R. The output current spans 6.3 to 16.7 uA over the crossings, as a constant-gm reference must, because its row holds at typical only. The gm of the test device stays within -13.8% and +20.8% there (``make plots``). The restart bench gives 3.04 us at worst there and the 1 ms ramp 0 us everywhere (run ``build/crossings_long``), and the model agrees with the transistors within 0.19% at every crossing (run ``build/crossings_model``). The mismatch rows were not run at the crossings.
+Over the 24 crossings of process, supply, temperature and resistor corner (``make crossings``, extracted top, run ``build/crossings``), every row that the run holds to the limits above is met. The worst figures there are a supply change of 0.34%, a sink compliance of 0.23%, settling of 3.36 us (5.26 us with 30 pF across R) and a supply current of 57.2 uA at ss, 1.98 V, 85 C, low R. The output current spans 6.2 to 16.4 uA over the crossings, as a constant-gm reference must, because its row holds at typical only. At the 1.98 V, -40 C crossings the largest voltage across a transistor reaches 2.002 V after PD release and in supply dips, 2 mV beyond the own limit of the design. The restart, ramp_1ms and model benches and the mismatch rows were not run at the crossings since the trim was added.
 
 Typical curves
 --------------
@@ -400,7 +425,7 @@ A chip-level testbench instantiates the model and points it at the parameter fil
        .VDD(vdd), .TEMP(temp), .PD(pd),
        .ISNK0(isnk[0]), ...);
 
-It runs in Icarus Verilog 12 and 13 with ``-g2012``. The model bench of the sign-off (``benches/model.py``) fits the parameters from transient runs of the extracted top at the corner, with every output held at 0.9 V: five supplies from 1.62 to 1.98 V at three temperatures, a slow ramp for the start supply, and for the delays a 1 us ramp, a PD pulse of 4 us, PD pulses of 10 ns to 1 us and supply drops to 0 V held for 0 to 10 us. A PD pulse of a few tens of nanoseconds empties VBN and VCN but leaves VBP half way to VDD, and the core then takes up to 3.4 us to recover, against 1.2 to 2.3 us after a long power-down. Each delay in the parameter file is therefore the longest over these events, so after any of them the model gives current no earlier than the transistors, and after a long power-down it is late by up to 2.2 us (``make model-parameters``, run ``build/model_parameters``). It then runs the model in Icarus at the corner's own point and at 20 or 21 points that it was not fitted on, and compares every one of the sixteen outputs with the transistors. Its worst difference is the figure model.error, @@MODELERR, against 3%. ``make test`` runs a self-checking testbench of the model (tests/model) and checks that every malformed parameter file of tests/cases/model is refused.
+It runs in Icarus Verilog 12 and 13 with ``-g2012``. The model bench of the sign-off (``benches/model.py``) fits the parameters from transient runs of the extracted top at the corner, with every output held at 0.9 V: five supplies from 1.62 to 1.98 V at three temperatures, a slow ramp for the start supply, and for the delays a 1 us ramp, a PD pulse of 4 us, PD pulses of 10 ns to 1 us and supply drops to 0 V held for 0 to 10 us. A PD pulse of a few tens of nanoseconds empties VBN and VCN but leaves VBP half way to VDD, and the core then takes up to 3.4 us to recover, against 1.2 to 2.3 us after a long power-down. Each delay in the parameter file is therefore the longest over these events, so after any of them the model gives current no earlier than the transistors, and after a long power-down it is late by up to 2.2 us (``make model-parameters``, run ``build/model_parameters``). It then runs the model in Icarus at the corner's own point and at 20 or 21 points that it was not fitted on, and compares every one of the sixteen outputs with the transistors. Its worst difference is the figure model.error, 0.093% at tt, 0.204% at slow and 0.195% at fast in the sign-off run of 2026-12-25, against 3%. ``make test`` runs a self-checking testbench of the model (tests/model) and checks that every malformed parameter file of tests/cases/model is refused.
 
 The model leaves out the mismatch between outputs, the output conductance (every pin is taken at 0.9 V), the start-up overshoot and the supply ripple. Between ``vdd_start`` and 1.62 V it extrapolates the law, and on a slow supply ramp the real outputs rise gradually from about 1.1 V while the model steps up once the delay has passed. A dip of the supply below 1.62 V is therefore outside what the model describes: in a 5 us dip to 1.2 V the real outputs fall to 55 to 72% while the model holds them or turns them off, depending on the corner's ``vdd_start`` (review run of 2026-12-25, listed in the design review).
 

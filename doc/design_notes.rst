@@ -36,19 +36,19 @@ The device bench (``make devices``, schematic, run ``build/devices``) forces 10 
      - 1.48
      - 1.47
    * - M1 inversion coefficient
-     - 7.5
-     - 9.0
-     - 5.9
-   * - resistor (kOhm)
-     - 9.99
-     - 8.46
-     - 11.56
+     - 7.3
+     - 8.9
+     - 5.7
+   * - resistor at code 7 (kOhm)
+     - 10.09
+     - 8.52
+     - 11.70
    * - gm1·R
-     - 0.812
-     - 0.822
      - 0.813
+     - 0.823
+     - 0.814
 
-The resistor moves by -15.3% and +15.8%. gm1·R moves by +1.2% at slow and +0.1% at fast.
+The resistor moves by -15.5% and +16.0% (run ``build/devices``). gm1·R moves by +1.2% at slow and +0.2% at fast.
 
 Core sizes
 ----------
@@ -125,9 +125,12 @@ Core sizes
    * - MCP3 to MCP6, MCVN, MCVR
      - W 10 um, L 10 um, and W 20 um for MCVR
      - hold P3 to P6, VCN and VCR to VDD on fast edges
-   * - RIN1, RIN2, MFN, MFP
-     - res_high_po W 0.35 um, L 80 um, and W 4 um, L 4 um
-     - PD edges of 60 to 90 ns at the first inverter
+   * - RIN1, RIN2, MFN, MQN
+     - res_high_po W 0.35 um, L 80 um, and nfet capacitors W 8 um, L 4 um
+     - PD edges of 60 to 90 ns at the first inverter, and slow PDB edges
+   * - RIN_0 to RIN_3, MFN_0 to MFN_3, MQN_0 to MQN_3
+     - res_high_po W 0.35 um, L 80 um, and nfet capacitors W 8 um, L 4 um and W 4 um, L 4 um
+     - the same filter on each TRIM pin, and a load on each first trim inverter
    * - RBN, RCN1 to RCN4, RCR1, RCR2
      - res_high_po W 0.35 um, L 80 um each
      - the power-down clamps of VBN, VCN and VCR act over 0.3 to 1 us
@@ -144,33 +147,33 @@ The gm bench simulates two halves sized as M1 as a source follower on sink 0, ga
 
    * - Figure
      - First cut
-     - Now
+     - Now, extracted
    * - nominal deviation at slow (%)
      - +23.3
-     - +20.7
+     - +20.8
    * - nominal deviation at fast (%)
      - -15.0
-     - -13.6
+     - -13.7
    * - 40 samples at slow (%)
      - 18.9 to 27.1
-     - 18.2 to 22.6
+     - 17.3 to 24.1
    * - sigma at slow (%)
      - 1.8
-     - 1.08
+     - 1.25
    * - 40 samples at fast (%)
      -
-     - -15.0 to -12.6
+     - -15.5 to -11.9
    * - sigma at fast (%)
      -
-     - 0.58
+     - 0.65
 
-The first-cut figures are those of the design review. The present figures are from the schematic run of the three corners (run ``build/schematic``). The sign-off run on the extracted top (``.ci/run`` of 2026-12-25) gives 17.5 to 23.2% at slow with a sigma of 1.32%, and -15.4 to -12.3% at fast with a sigma of 0.72%, because the renumbered devices draw other samples.
+The first-cut figures are those of the design review, from the schematic. The present figures are from the sign-off run of ``.ci/run`` in a clean clone on 2026-12-25, on the extracted top at code 7. The worst sample at slow (sample 34) keeps 0.87 points of margin.
 
-The nominal +20.7% at slow is made of 1/R (+18.1%), the cold lift of gm1·R (+1.2%) and the follower's body effect and the remaining terms (+0.9%). The 24 short segments take 3 points off 1/R.
+Before the trim was added, the nominal +20.7% at slow was made of 1/R (+18.1%), the cold lift of gm1·R (+1.2%) and the follower's body effect and the remaining terms (+0.9%), and the 24 short segments took 3 points off 1/R. At code 7 the resistor holds 3.5 long segments in place of five short ones, whose corner spread is a little wider, and the nominal figure at slow is +20.8%.
 
 The sigma at slow was 1.8%, of which M3 and M4 gave 1.6%, M1 and M2 0.7% and the resistor segments 0.4%. M3 and M4 now have 4.4 times the area at about the same W/L, so their share scales to about 0.76%. M1 and M2 are unchanged at about 0.7%. The resistor has 24 segments of 0.85 um² in place of four of 13.5 um², so its share grows to about 0.65% if it follows the area. These shares are estimated by scaling and were not simulated one group at a time. Together they give about 1.2%, against the 1.08% measured. M1 and M2 were not enlarged, because their share is now no larger than the others and a larger M1 would move the sink units, which are the same device.
 
-Nothing cancels the cold lift of gm1·R. It is 1.2 points of the 4.3 points of margin at slow.
+Nothing cancels the cold lift of gm1·R. It is 1.2 points of the 4.2 points of margin at slow.
 
 Saturation margins
 ------------------
@@ -326,13 +329,13 @@ The sensor needs both VBN and VCN. After a supply dip, VBN keeps its charge on t
 
 The leak path was three pfets in series at first. The nodes between them had almost no capacitance of their own, so the release edge drove them far below VSS. A single pfet of L 20 um has no inner node, and MCLS holds LS, which floats while MSW is off.
 
-PD comes from the logic supply and enters through two res_high_po segments (RIN1, RIN2) into nfet and pfet capacitors of 16 um² each (MFN, MFP), which give edges of 60 to 90 ns at the first inverter. The first inverter (MP1, MN1, W 0.42 um, L 1 um) is long, because PD can sit 0.36 V below VDD when the logic supply is low, and a short inverter then draws microamperes. Its output PDB carries capacitors of 16 um² to both rails (MQN, MQP), so that the second inverter (MP2, MN2) adds no overshoot to PDI, which is high under power-down.
+PD comes from the logic supply and enters through two res_high_po segments (RIN1, RIN2) into an nfet capacitor of 32 um² to VSS (MFN), which gives edges of 60 to 90 ns at the first inverter. The first inverter (MP1, MN1, W 0.42 um, L 1 um) is long, because PD can sit 0.36 V below VDD when the logic supply is low, and a short inverter then draws microamperes. Its output PDB carries an nfet capacitor of 32 um² (MQN), so that the second inverter (MP2, MN2) adds no overshoot to PDI, which is high under power-down. Both capacitors go to VSS only, because a capacitor to VDD coupled a supply ramp into PDF while PD was held high. Each TRIM pin has the same filter (RIN_k, MFN_k) and a capacitor of 16 um² on its first inverter's output (MQN_k).
 
 Under power-down, MCBN pulls VBN to VSS through RBN (one res_high_po segment of W 0.35 um and L 80 um), MCCN pulls VCN to VSS through RCN1 to RCN4, MCCR pulls VCR through RCR1 and RCR2, MCN1 and MCN2 hold the sources of M1C and M2C at VSS, MCBP pulls VBP to VDD, MSW opens the leak path and MCL holds SU low. The series resistors make VBN fall over about 0.3 us and VCN and VCR over about a microsecond. A fast clamp on VBN kicked M2's gate, and through it the resistor node VR, below VSS at PD assertion.
 
 The drains of M3 to M6 (P3 to P6) carry pfet capacitors of about 0.9 pF to VDD (MCP3 to MCP6), so that they cannot be pulled below VSS as VBP falls at start-up, and VCN and VCR carry pfet capacitors to VDD (MCVN, MCVR) that are inverted while those nodes are low. Before that change P5 fell to -0.71 V for 84 ns after PD release at ff, 1.98 V, -40 C, low R, and put 2.69 V across M5.
 
-The transient benches give the figures below on the schematic (run ``build/schematic``, ``signoff sim signoff/sugarbias.toml ... --corner tt,slow,fast --schematic``). The figures on the extracted top are in the comparison table further down.
+The transient benches give the figures below on the extracted top (sign-off run of ``.ci/run`` in a clean clone on 2026-12-25).
 
 .. list-table::
    :header-rows: 1
@@ -342,43 +345,47 @@ The transient benches give the figures below on the schematic (run ``build/schem
      - slow
      - fast
    * - Settling after a 1 us ramp (us)
-     - 1.69
-     - 2.48
-     - 1.24
+     - 2.15
+     - 2.83
+     - 1.67
    * - VBP past VDD - ``|Vtp|`` after the ramp (us)
-     - 2.43
-     - 3.19
-     - 2.00
+     - 2.90
+     - 3.52
+     - 2.40
    * - Peak output current, 1 us ramp (uA)
-     - 27.3
-     - 21.3
-     - 31.8
+     - 28.9
+     - 23.4
+     - 32.3
    * - Settling after PD release (us)
-     - 1.78
-     - 2.52
-     - 1.37
+     - 1.61
+     - 2.30
+     - 1.25
    * - Peak output current after PD release (uA)
-     - 28.2
-     - 21.4
-     - 33.3
+     - 30.7
+     - 23.4
+     - 36.4
    * - Recovery from dips to 0.7, 0.85 and 1.0 V (us)
-     - 1.15, 0.70, 0.03
-     - 1.74, 1.53, 0.68
-     - 0.83, 0.12, 0
-   * - Restart after 10 us, 100 us and 1 ms off (us)
-     - 1.57, 1.65, 1.67
-     - 2.22, 2.33, 2.42
-     - 1.18, 1.21, 1.22
-   * - SU above VDD, ramp and release (V)
-     - 0.015, 0.039
-     - 0.026, 0.032
-     - 0.000, 0.031
-   * - SU below VSS, ramp and release (V)
-     - 0.015, 0.057
-     - 0.022, 0.047
-     - 0.015, 0.063
+     - 1.34, 0.66, 0.00
+     - 1.90, 1.45, 0.59
+     - 1.24, 0.04, 0
+   * - Restart after 10 us, 100 us or 1 ms off, worst (us)
+     - 2.28
+     - 2.67
+     - 1.71
+   * - SU beyond VDD or VSS, ramp and release (V)
+     - 0.013
+     - 0.014
+     - 0.010
+   * - Any node beyond VDD or VSS, ramp and release (V)
+     - 0.013, 0.061
+     - 0.010, 0.088
+     - 0.010, 0.042
+   * - Largest voltage across a transistor: ramp, release, dips (V)
+     - 1.803, 1.818, 1.819
+     - 1.981, 1.981, 1.987
+     - 1.982, 1.996, 1.997
 
-The peak output current during start-up is 21 to 33 uA at the three corners.
+The peak output current during start-up is 23 to 36 uA at the three corners. At fast the supply is 1.98 V, so a node only 20 mV beyond a rail reaches the 2.0 V of the own rows. The largest voltages at fast lie across M6C, whose drain VCR falls a few millivolts below VSS after PD release, and at the 1.98 V, -40 C crossings they exceed 2.0 V by up to 1.9 mV (see Crossings).
 
 The start-up path current once running is a device current inside the core, so it is read only on the schematic, by ``make margins`` (run ``build/margins``): 0.75 nA at tt, 0.03 nA at slow, 33.0 nA at fast and 33.0 nA at worst over the crossings, against the stretch limit of 100 nA. Its row stands on the pending list.
 
@@ -485,7 +492,7 @@ Each cell is drawn by one Magic Tcl script under layout/ from the kit's device g
      - no violation
      - 202 devices and 23 ports match
 
-The figures come from the sign-off runs of signoff/sugarbias_core.toml, signoff/sugarbias_sinks.toml, signoff/sugarbias_sources.toml and signoff/sugarbias_top.toml made by ``.ci/run`` on 2026-12-25, which also check DRC with the kit's KLayout deck and Magic's full rules (antenna rules are not run). Each cell's configuration carries one more row on the block alone: the core's supply current after a 1 us ramp (33.1 to 35.7 uA, limit 20 to 70 uA), the same figure for the whole top (33.1 to 35.7 uA) and each bank's largest copy error against its reference current (sinks 0.099%, sources 0.28%, limit 2%). The sink bank's configuration plants a layout fault in which one unit half of output 3 lands on the inner net of output 4, and the core's one in which the start-up sensor's gate lands on the VBP track. LVS catches both. The models configuration plants two faults in the layout scripts that only simulation can catch, because it runs no LVS: the start-up injector's drain on the VBN track in place of VBP, which never starts the core (supply_change 100%), and a missing via1 on one drain strip of source 5, which takes 10% off that output and moves model.error to 9.8% at tt against 3% (sign-off run of 2026-12-25).
+The figures come from the sign-off runs of signoff/sugarbias_core.toml, signoff/sugarbias_sinks.toml, signoff/sugarbias_sources.toml and signoff/sugarbias_top.toml made by ``.ci/run`` on 2026-12-25, which also check DRC with the kit's KLayout deck and Magic's full rules (antenna rules are not run). Each cell's configuration carries one more row on the block alone: the core's supply current after a 1 us ramp (32.5 to 35.2 uA, limit 20 to 70 uA), the same figure for the whole top (32.5 to 35.2 uA) and each bank's largest copy error against its reference current (sinks 0.099%, sources 0.28%, limit 2%). The sink bank's configuration plants a layout fault in which one unit half of output 3 lands on the inner net of output 4, and the core's one in which the start-up sensor's gate lands on the VBP track. LVS catches both. The models configuration plants two faults in the layout scripts that only simulation can catch, because it runs no LVS: the start-up injector's drain on the VBN track in place of VBP, which never starts the core (supply_change 100%), and a missing via1 on one drain strip of source 5, which takes 10% off that output and moves model.error to 9.8% at tt against 3% (sign-off run of 2026-12-25).
 
 .. image:: layout/sugarbias_core.png
    :alt: sugarbias_core layout
@@ -580,181 +587,311 @@ A PD pulse of a few tens of nanoseconds pulls VBN and VCN to VSS but lets the pf
 
 The figures are from the sign-off run of 2026-12-25, and the worst points from the model bench run ``build/model_parameters``. The worst points lie where the supply and the temperature are both away from the corner's own, because ``kv`` is fitted at the corner's own temperature only and the law has no term that couples the two. One law serves all eight outputs of a bank, so a single output that departs from its bank shows in the figure. The planted fault source_drain_via_missing relies on this.
 
-Schematic and extracted figures
--------------------------------
+Sign-off figures
+----------------
 
-Every row of the sign-off is given below with its worst figure and where it occurs, from the schematic (run ``build/schematic``, ``signoff sim signoff/sugarbias.toml ... --corner tt,slow,fast --schematic``, and run ``build/schematic_model`` for model_match) and from the extracted top (the sign-off run of ``.ci/run`` in a clean clone on 2026-12-25). The table of the sign-off marks every row "on the schematic" because the benches drive PD from a kit standard cell that has no layout, but the generator itself is the extracted top in every run of the second column. Each figure is judged at the corners that its row names.
+Every row of the sign-off is given below with its worst figure and where it occurs, from the sign-off run of ``.ci/run`` in a clean clone on 2026-12-25 (626 s on eight cores). Every figure is from one extraction of the drawn top, at code 7 unless the row names the trim, with PD and TRIM driven by sky130_fd_sc_hd__buf_1 on the logic supply, taken from the kit's layout with its capacitance. The mismatch rows give the sigma of 40 samples.
 
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Schematic
-     - Extracted
-   * - iout_typ
-     - 9.2 to 10.8 uA
-     - 10.24, tt
-     - 10.23, tt
-   * - gm_track
-     - -25 to 25 %
-     - 20.68, slow
-     - 20.67, slow
-   * - sink_mismatch_0
-     - at most 1 %
-     - 0.479, slow (sigma of 40)
-     - 0.427, slow (sigma of 40)
-   * - sink_mismatch_1
-     - at most 1 %
-     - 0.444, slow (sigma of 40)
-     - 0.412, slow (sigma of 40)
-   * - sink_mismatch_2
-     - at most 1 %
-     - 0.38, slow (sigma of 40)
-     - 0.39, slow (sigma of 40)
-   * - sink_mismatch_3
-     - at most 1 %
-     - 0.382, slow (sigma of 40)
-     - 0.451, slow (sigma of 40)
-   * - sink_mismatch_4
-     - at most 1 %
-     - 0.347, slow (sigma of 40)
-     - 0.382, slow (sigma of 40)
-   * - sink_mismatch_5
-     - at most 1 %
-     - 0.43, slow (sigma of 40)
-     - 0.304, slow (sigma of 40)
-   * - sink_mismatch_6
-     - at most 1 %
-     - 0.391, slow (sigma of 40)
-     - 0.516, slow (sigma of 40)
-   * - sink_mismatch_7
-     - at most 1 %
-     - 0.37, slow (sigma of 40)
-     - 0.402, slow (sigma of 40)
-   * - source_mismatch_0
-     - at most 1 %
-     - 0.816, slow (sigma of 40)
-     - 0.635, slow (sigma of 40)
-   * - source_mismatch_1
-     - at most 1 %
-     - 0.594, slow (sigma of 40)
-     - 0.592, slow (sigma of 40)
-   * - source_mismatch_2
-     - at most 1 %
-     - 0.765, slow (sigma of 40)
-     - 0.599, slow (sigma of 40)
-   * - source_mismatch_3
-     - at most 1 %
-     - 0.559, slow (sigma of 40)
-     - 0.653, slow (sigma of 40)
-   * - source_mismatch_4
-     - at most 1 %
-     - 0.549, slow (sigma of 40)
-     - 0.657, slow (sigma of 40)
-   * - source_mismatch_5
-     - at most 1 %
-     - 0.45, slow (sigma of 40)
-     - 0.487, slow (sigma of 40)
-   * - source_mismatch_6
-     - at most 1 %
-     - 0.822, slow (sigma of 40)
-     - 0.623, slow (sigma of 40)
-   * - source_mismatch_7
-     - at most 1 %
-     - 0.665, slow (sigma of 40)
-     - 0.609, slow (sigma of 40)
-   * - supply_change
-     - at most 2 %
-     - 0.247, slow
-     - 0.247, slow
-   * - sink_compliance
-     - at most 2 %
-     - 0.0507, slow
-     - 0.0511, slow
-   * - source_compliance
-     - at most 2 %
-     - 0.00211, slow
-     - 0.00214, slow
-   * - settle_ramp_1us
-     - at most 10 us
-     - 2.48, slow
-     - 2.72, slow
-   * - settle_ramp_1ms
-     - at most 10 us
-     - 0, tt
-     - 0, tt
-   * - settle_pd_release
-     - at most 10 us
-     - 2.52, slow
-     - 2.76, slow
-   * - shunt_settle
-     - at most 10 us
-     - 2.52, slow
-     - 2.76, slow
-   * - shunt_ripple
-     - at most 1 %
-     - 4.6e-05, slow
-     - 4.8e-05, slow
-   * - idd
-     - at most 70 uA
-     - 35.34, tt
-     - 35.3, tt
-   * - idd_pd
-     - at most 1 uA
-     - 0.0529, fast at 85 C
-     - 0.0533, fast at 85 C
-   * - model_match
-     - at most 3 %
-     - 0.187, fast
-     - 0.187, fast
-   * - gm_track_mismatch
-     - -25 to 25 %
-     - 22.62, slow (sample 36)
-     - 23.19, slow (sample 18)
-   * - brownout_settle
-     - at most 10 us
-     - 1.74, slow
-     - 1.91, slow
-   * - su_high_ramp
-     - at most 0.3 V
-     - 0.0263, slow
-     - 0.0125, slow
-   * - su_low_ramp
-     - at most 0.3 V
-     - 0.0224, slow
-     - 0.00578, slow
-   * - su_high_release
-     - at most 0.3 V
-     - 0.0389, tt
-     - 0.0256, tt
-   * - su_low_release
-     - at most 0.3 V
-     - 0.0629, fast
-     - 0.0715, fast
-   * - shunt_30p_settle
-     - at most 10 us
-     - 3.84, slow
-     - 4.09, slow
-   * - shunt_30p_ripple
-     - at most 1 %
-     - 4.4e-05, slow
-     - 4.6e-05, slow
-   * - restart_settle
-     - at most 10 us
-     - 2.42, slow
-     - 2.67, slow
-   * - startup_idle (stretch)
-     - at most 100 nA
-     - 33.0, fast (make margins)
+     - Worst
+     - Where
+     - Status
+   * - Output current of every sink and source, held at 0.9 V
+     - ≥ 9.2 and ≤ 10.8 uA
+     - 9.93 uA
+     - tt
+     - met
+   * - gm of an nfet_01v8 test device sized as the reference device and fed from sink 0, against its typical value
+     - ≥ -25 and ≤ 25 %
+     - 20.83 %
+     - slow
+     - met
+   * - Sink 0, sigma of its deviation from the mean of its bank
+     - ≤ 1 %
+     - 0.3996 %
+     - slow, sigma of 40 samples
+     - met
+   * - Sink 1, sigma of its deviation from the mean of its bank
+     - ≤ 1 %
+     - 0.4668 %
+     - slow, sigma of 40 samples
+     - met
+   * - Sink 2, sigma of its deviation from the mean of its bank
+     - ≤ 1 %
+     - 0.4357 %
+     - slow, sigma of 40 samples
+     - met
+   * - Sink 3, sigma of its deviation from the mean of its bank
+     - ≤ 1 %
+     - 0.4859 %
+     - slow, sigma of 40 samples
+     - met
+   * - Sink 4, sigma of its deviation from the mean of its bank
+     - ≤ 1 %
+     - 0.3484 %
+     - slow, sigma of 40 samples
+     - met
+   * - Sink 5, sigma of its deviation from the mean of its bank
+     - ≤ 1 %
+     - 0.4899 %
+     - slow, sigma of 40 samples
+     - met
+   * - Sink 6, sigma of its deviation from the mean of its bank
+     - ≤ 1 %
+     - 0.4669 %
+     - slow, sigma of 40 samples
+     - met
+   * - Sink 7, sigma of its deviation from the mean of its bank
+     - ≤ 1 %
+     - 0.3191 %
+     - slow, sigma of 40 samples
+     - met
+   * - Source 0, sigma of its deviation from the mean of its bank
+     - ≤ 1 %
+     - 0.6242 %
+     - slow, sigma of 40 samples
+     - met
+   * - Source 1, sigma of its deviation from the mean of its bank
+     - ≤ 1 %
+     - 0.6346 %
+     - slow, sigma of 40 samples
+     - met
+   * - Source 2, sigma of its deviation from the mean of its bank
+     - ≤ 1 %
+     - 0.6052 %
+     - slow, sigma of 40 samples
+     - met
+   * - Source 3, sigma of its deviation from the mean of its bank
+     - ≤ 1 %
+     - 0.6482 %
+     - slow, sigma of 40 samples
+     - met
+   * - Source 4, sigma of its deviation from the mean of its bank
+     - ≤ 1 %
+     - 0.7082 %
+     - slow, sigma of 40 samples
+     - met
+   * - Source 5, sigma of its deviation from the mean of its bank
+     - ≤ 1 %
+     - 0.5678 %
+     - slow, sigma of 40 samples
+     - met
+   * - Source 6, sigma of its deviation from the mean of its bank
+     - ≤ 1 %
+     - 0.6961 %
+     - slow, sigma of 40 samples
+     - met
+   * - Source 7, sigma of its deviation from the mean of its bank
+     - ≤ 1 %
+     - 0.591 %
+     - slow, sigma of 40 samples
+     - met
+   * - Largest output current change over the 1.62 to 1.98 V supply range
+     - ≤ 2 %
+     - 0.2065 %
+     - slow
+     - met
+   * - Sinks, largest deviation from the 0.9 V current over 0.5 to 1.3 V
+     - ≤ 2 %
+     - 0.05203 %
+     - slow
+     - met
+   * - Sources, largest deviation from the 0.9 V current over 0.3 to 1.0 V
+     - ≤ 2 %
+     - 0.002116 %
+     - slow
+     - met
+   * - From the end of a 1 us supply ramp until every output stays above 90% of its final value
+     - ≤ 10 us
+     - 2.828 us
+     - slow
+     - met
+   * - From the end of a 1 ms supply ramp until every output stays above 90% of its final value
+     - ≤ 10 us
+     - 0 us
+     - tt
+     - met
+   * - From power-down release until every output stays above 90% of its final value
+     - ≤ 10 us
+     - 2.297 us
+     - slow
+     - met
+   * - With 2 pF across the resistor, the later of the settle times after a 1 us supply ramp and after power-down release
+     - ≤ 10 us
+     - 2.836 us
+     - slow
+     - met
+   * - With 2 pF across the resistor, peak-to-peak output current from 20 to 40 us after each event
+     - ≤ 1 %
+     - 2.1e-06 %
+     - slow
+     - met
+   * - Supply current with the outputs excluded, running
+     - ≤ 70 uA
+     - 34.7 uA
+     - tt
+     - met
+   * - Supply current with the outputs excluded, power-down asserted, at 85 C
+     - ≤ 1 uA
+     - 0.004443 uA
+     - fast temp=85
+     - met
+   * - Real-number model against the transistors, output current
+     - ≤ 3 %
+     - 0.2044 %
+     - slow
+     - met
+   * - Start-up path current once running
+     - ≤ 100 nA
      - not measured
+     - schematic only, 33.0 nA at fast (make margins)
+     - not measured (stretch)
+   * - Failed checks of the self-checking testbench of the trim register around the real-number model, in Icarus
+     - ≤ 0
+     - not measured
+     - the trim register is not built
+     - not measured
+   * - Outputs of the trim register that are unknown after reset, in Icarus
+     - ≤ 0
+     - not measured
+     - the trim register is not built
+     - not measured
+   * - Routing and antenna violations of the trim register after the kit's stock OpenROAD flow
+     - ≤ 0
+     - not measured
+     - the trim register is not built
+     - not measured
+   * - Worst setup or hold slack of the routed trim register at the slow Liberty corner with a 5% derate
+     - ≥ 0 ns
+     - not measured
+     - the trim register is not built
+     - not measured
+   * - Worst setup or hold slack of the routed trim register at the fast Liberty corner with a 5% derate
+     - ≥ 0 ns
+     - not measured
+     - the trim register is not built
+     - not measured
+   * - gm of the test device against its typical value, every one of 40 mismatch samples
+     - ≥ -25 and ≤ 25 %
+     - 24.13 %
+     - slow sample 34
+     - met
+   * - From the supply's return after a 5 us dip to 0.7, 0.85 or 1.0 V, until every output stays above 90% of its running current
+     - ≤ 10 us
+     - 1.901 us
+     - slow
+     - met
+   * - Highest excursion of the start-up node above VDD during a 1 us supply ramp
+     - ≤ 0.3 V
+     - 4.7e-07 V
+     - fast
+     - met
+   * - Highest excursion of the start-up node below VSS during a 1 us supply ramp
+     - ≤ 0.3 V
+     - 0.01273 V
+     - tt
+     - met
+   * - Highest excursion of the start-up node above VDD around power-down and its release
+     - ≤ 0.3 V
+     - 4.7e-07 V
+     - fast
+     - met
+   * - Highest excursion of the start-up node below VSS around power-down and its release
+     - ≤ 0.3 V
+     - 0.0137 V
+     - slow
+     - met
+   * - Largest voltage between any two terminals of any transistor of the generator during a 1 us supply ramp and the start-up after it
+     - ≤ 2 V
+     - 1.982 V
+     - fast
+     - met
+   * - Largest voltage between any two terminals of any transistor of the generator from the supply ramp through power-down and its release
+     - ≤ 2 V
+     - 1.996 V
+     - fast
+     - met
+   * - Largest voltage between any two terminals of any transistor of the generator through supply dips to 0.7, 0.85 and 1.0 V, and through a dip to 0.7 V, a fall to 0 V and a 1 us ramp with PD asserted
+     - ≤ 2 V
+     - 1.997 V
+     - fast
+     - met
+   * - Largest voltage between any two terminals of any transistor of the generator while the trim code steps through the standard cells
+     - ≤ 2 V
+     - 2 V
+     - fast
+     - met
+   * - Largest excursion of any node of the generator below VSS or above VDD during a 1 us supply ramp, logic inputs excepted
+     - ≤ 0.3 V
+     - 0.01273 V
+     - tt
+     - met
+   * - Largest excursion of any node of the generator below VSS or above VDD around power-down and its release, logic inputs excepted
+     - ≤ 0.3 V
+     - 0.08787 V
+     - slow
+     - met
+   * - Settling as in the locked shunt row, with 30 pF across the resistor
+     - ≤ 10 us
+     - 4.198 us
+     - slow cshunt=30p
+     - met
+   * - Ripple as in the locked shunt row, with 30 pF across the resistor
+     - ≤ 1 %
+     - 2.1e-06 %
+     - slow cshunt=30p
+     - met
+   * - From the end of a 1 us supply ramp, after the supply was held at 0 V for 10 us, 100 us or 1 ms, until every output stays above 90% of its running current
+     - ≤ 10 us
+     - 2.668 us
+     - slow
+     - met
+   * - gm of the test device at the trim code chosen, 1.8 V and 27 C, against its typical value
+     - ≥ -1.5 and ≤ 1.5 %
+     - 0.7085 %
+     - slow
+     - met
+   * - gm of the test device at the trim code chosen at 27 C, read at the corner's own supply and temperature, against its typical value
+     - ≥ -8 and ≤ 8 %
+     - 6.759 %
+     - slow
+     - met
+   * - Trim code whose gm at 1.8 V and 27 C lies nearest the typical gm, at least two codes from either end of the range
+     - ≥ 2 and ≤ 13
+     - 12
+     - slow
+     - met
+   * - Smallest fall of gm from one trim code to the next at 1.8 V and 27 C, over all fifteen steps
+     - ≥ 1 %
+     - 1.961 %
+     - slow
+     - met
+   * - Largest fall of gm from one trim code to the next at 1.8 V and 27 C, over all fifteen steps
+     - ≤ 3.5 %
+     - 3.303 %
+     - slow
+     - met
+   * - From each trim code step (7 to 0, 0 to 15, 15 to 7) while running, until every output stays within 1% of its new settled current
+     - ≤ 10 us
+     - 2.943 us
+     - fast
+     - met
+   * - Lowest output current during the trim code steps over that output's settled current at code 15
+     - ≥ 0.5
+     - 0.978
+     - fast
+     - met
 
-The extraction of the top holds 3012 fF of wiring, of which the core carries 1655 fF, the sink bank 195 fF and the source bank 1149 fF, against 2999 fF for the three cells extracted alone. It slows the start-up and settling figures by 6 to 10%, and it leaves the DC figures within 1%. The mismatch rows differ between the two runs mostly because the extracted devices are numbered afresh and draw other samples. The worst gm sample at slow moves from 22.6% to 23.2% for the same reason (sigma 1.08% on the schematic, 1.32% extracted, mean 20.6% and 20.2%). The start-up path current reads a device current inside the core, so it has no extracted figure. Its schematic figure is from ``make margins``.
+The schematic was not run through every bench since the trim and the repairs were added. The single schematic runs that were made are named where their figures appear, in the trim section, in the design failures and in the design review.
 
 Crossings
 ---------
 
-``make crossings`` runs op, supply_current, vdd_sweep, compliance, ramp_1us, pd_release, brownout and shunt once at each of the 24 crossings of process, supply, temperature and resistor corner, on the extracted top (run ``build/crossings`` of 2026-12-25, 12 minutes on two jobs).
+``make crossings`` runs op, supply_current, vdd_sweep, compliance, ramp_1us, pd_release, brownout and shunt once at each of the 24 crossings of process, supply, temperature and resistor corner, on the extracted top at code 7, with vlogic at the other end of its range from VDD (run ``build/crossings`` of 2026-12-25, 7.4 minutes on five jobs).
 
 .. list-table::
    :header-rows: 1
@@ -766,173 +903,198 @@ Crossings
      - Settling: 1 us ramp, PD release, dips, 2 pF, 30 pF (us)
      - Supply current (uA)
      - SU above VDD, below VSS (V)
+     - Device voltage: ramp, release, brownout (V)
    * - ss, 1.62 V, -40 C, low R
-     - 10.23 to 10.28
-     - 0.247
-     - 0.051, 0.0021
-     - 2.72, 2.76, 1.91, 2.76, 4.09
-     - 35.7
-     - 0.022, 0.060
+     - 10.09 to 10.14
+     - 0.206
+     - 0.052, 0.0021
+     - 2.83, 2.30, 1.90, 2.84, 4.20
+     - 35.2
+     - 0.000, 0.014
+     - 1.9806, 1.9806, 1.9871
    * - ss, 1.62 V, -40 C, high R
-     - 6.56 to 6.65
-     - 0.369
-     - 0.077, 0.0017
-     - 2.80, 2.76, 2.03, 2.81, 4.54
-     - 22.9
-     - 0.020, 0.060
+     - 6.47 to 6.56
+     - 0.342
+     - 0.078, 0.0017
+     - 3.05, 2.30, 2.18, 3.05, 4.83
+     - 22.6
+     - 0.000, 0.010
+     - 1.9808, 1.9808, 1.9888
    * - ss, 1.62 V, 85 C, low R
-     - 16.64 to 16.72
-     - 0.072
-     - 0.251, 0.0049
-     - 3.03, 3.11, 1.46, 3.11, 4.52
-     - 58.3
-     - 0.035, 0.058
+     - 16.28 to 16.36
+     - 0.097
+     - 0.228, 0.0049
+     - 3.19, 2.64, 1.44, 3.18, 4.62
+     - 57.0
+     - 0.000, 0.011
+     - 1.9806, 1.9806, 1.9873
    * - ss, 1.62 V, 85 C, high R
-     - 9.95 to 9.99
-     - 0.176
-     - 0.052, 0.0045
-     - 3.06, 3.06, 1.34, 3.06, 4.92
-     - 34.8
-     - 0.033, 0.058
+     - 9.74 to 9.78
+     - 0.133
+     - 0.051, 0.0046
+     - 3.36, 2.60, 1.54, 3.36, 5.26
+     - 34.0
+     - 0.000, 0.007
+     - 1.9808, 1.9808, 1.9890
    * - ss, 1.98 V, -40 C, low R
-     - 10.23 to 10.25
-     - 0.247
-     - 0.051, 0.00086
-     - 1.42, 1.51, 1.08, 1.51, 3.04
-     - 35.8
-     - 0.033, 0.076
+     - 10.10 to 10.12
+     - 0.206
+     - 0.051, 0.0009
+     - 1.63, 1.24, 1.11, 1.64, 3.21
+     - 35.3
+     - 0.000, 0.010
+     - 1.9848, 2.0003, 2.0006
    * - ss, 1.98 V, -40 C, high R
-     - 6.57 to 6.63
-     - 0.369
-     - 0.076, 0.00083
-     - 1.47, 1.51, 1.13, 1.51, 3.55
-     - 23.0
-     - 0.029, 0.076
+     - 6.48 to 6.54
+     - 0.342
+     - 0.078, 0.0008
+     - 1.79, 1.25, 1.09, 1.80, 3.87
+     - 22.7
+     - 0.000, 0.015
+     - 1.9851, 2.0001, 2.0007
    * - ss, 1.98 V, 85 C, low R
-     - 16.63 to 16.73
-     - 0.072
-     - 0.254, 0.0014
-     - 1.77, 1.91, 1.40, 1.91, 3.50
-     - 58.5
-     - 0.034, 0.072
+     - 16.28 to 16.37
+     - 0.097
+     - 0.232, 0.0014
+     - 2.02, 1.62, 2.02, 2.02, 3.65
+     - 57.2
+     - 0.000, 0.007
+     - 1.9823, 1.9952, 1.9966
    * - ss, 1.98 V, 85 C, high R
-     - 9.95 to 9.97
-     - 0.176
-     - 0.052, 0.0013
-     - 1.80, 1.90, 1.20, 1.90, 3.98
-     - 34.8
-     - 0.030, 0.072
+     - 9.75 to 9.77
+     - 0.133
+     - 0.051, 0.0013
+     - 2.14, 1.60, 2.15, 2.15, 4.29
+     - 34.1
+     - 0.000, 0.008
+     - 1.9823, 1.9951, 1.9966
    * - ff, 1.62 V, -40 C, low R
-     - 9.73 to 10.00
-     - 0.240
-     - 0.060, 0.002
-     - 2.16, 2.17, 1.62, 2.17, 3.54
-     - 34.0
-     - 0.000, 0.057
+     - 9.60 to 9.87
+     - 0.209
+     - 0.061, 0.0020
+     - 2.37, 1.78, 1.79, 2.37, 3.78
+     - 33.5
+     - 0.000, 0.015
+     - 1.9806, 1.9806, 1.9874
    * - ff, 1.62 V, -40 C, high R
-     - 6.29 to 6.52
-     - 0.353
-     - 0.090, 0.0017
-     - 2.25, 2.17, 1.70, 2.25, 4.04
-     - 22.0
-     - 0.000, 0.057
+     - 6.20 to 6.44
+     - 0.332
+     - 0.092, 0.0017
+     - 2.60, 1.80, 1.99, 2.60, 4.44
+     - 21.7
+     - 0.000, 0.013
+     - 1.9808, 1.9808, 1.9891
    * - ff, 1.62 V, 85 C, low R
-     - 15.68 to 15.86
-     - 0.071
-     - 0.162, 0.0065
-     - 2.30, 2.37, 1.50, 2.37, 3.84
-     - 54.8
-     - 0.025, 0.056
+     - 15.34 to 15.53
+     - 0.091
+     - 0.147, 0.0065
+     - 2.50, 1.98, 1.62, 2.49, 3.99
+     - 53.6
+     - 0.000, 0.009
+     - 1.9806, 1.9806, 1.9874
    * - ff, 1.62 V, 85 C, high R
-     - 9.45 to 9.65
-     - 0.166
+     - 9.26 to 9.46
+     - 0.137
      - 0.055, 0.0067
-     - 2.35, 2.34, 1.51, 2.35, 4.26
-     - 33.0
-     - 0.022, 0.056
+     - 2.67, 1.96, 1.93, 2.66, 4.62
+     - 32.4
+     - 0.000, 0.009
+     - 1.9808, 1.9808, 1.9891
    * - ff, 1.98 V, -40 C, low R
-     - 9.73 to 9.97
-     - 0.240
-     - 0.060, 0.00087
-     - 1.12, 1.21, 0.89, 1.20, 2.81
-     - 34.0
-     - 0.006, 0.073
+     - 9.61 to 9.85
+     - 0.209
+     - 0.061, 0.0009
+     - 1.36, 1.00, 0.96, 1.37, 3.01
+     - 33.6
+     - 0.000, 0.012
+     - 1.9847, 2.0013, 2.0017
    * - ff, 1.98 V, -40 C, high R
-     - 6.29 to 6.50
-     - 0.353
-     - 0.090, 0.00085
-     - 1.16, 1.21, 0.93, 1.21, 3.35
-     - 22.0
-     - 0.003, 0.073
+     - 6.21 to 6.41
+     - 0.332
+     - 0.091, 0.0008
+     - 1.51, 1.01, 0.81, 1.51, 3.69
+     - 21.7
+     - 0.000, 0.013
+     - 1.9854, 2.0012, 2.0017
    * - ff, 1.98 V, 85 C, low R
-     - 15.68 to 15.85
-     - 0.071
-     - 0.163, 0.0015
-     - 1.36, 1.50, 1.42, 1.50, 3.15
-     - 54.9
-     - 0.018, 0.072
+     - 15.36 to 15.52
+     - 0.091
+     - 0.148, 0.0015
+     - 1.58, 1.26, 2.22, 1.58, 3.28
+     - 53.7
+     - 0.000, 0.009
+     - 1.9817, 1.9962, 1.9974
    * - ff, 1.98 V, 85 C, high R
-     - 9.46 to 9.63
-     - 0.166
+     - 9.27 to 9.44
+     - 0.137
      - 0.055, 0.0013
-     - 1.39, 1.49, 1.24, 1.49, 3.66
-     - 33.1
-     - 0.015, 0.072
+     - 1.67, 1.25, 1.24, 1.68, 3.90
+     - 32.5
+     - 0.000, 0.010
+     - 1.9825, 1.9960, 1.9973
    * - sf, 1.62 V, -40 C
-     - 7.74 to 7.79
-     - 0.285
-     - 0.072, 0.002
-     - 2.70, 2.64, 2.04, 2.70, 4.23
-     - 27.2
-     - 0.000, 0.056
+     - 7.64 to 7.68
+     - 0.269
+     - 0.073, 0.0020
+     - 2.95, 2.19, 2.24, 2.96, 4.53
+     - 26.8
+     - 0.000, 0.014
+     - 1.9807, 1.9807, 1.9883
    * - sf, 1.62 V, 85 C
-     - 11.98 to 12.09
-     - 0.109
-     - 0.067, 0.0031
-     - 2.82, 2.82, 1.95, 2.82, 4.48
-     - 42.2
-     - 0.000, 0.056
+     - 11.73 to 11.84
+     - 0.086
+     - 0.064, 0.0031
+     - 3.06, 2.36, 2.03, 3.06, 4.75
+     - 41.3
+     - 0.000, 0.008
+     - 1.9807, 1.9807, 1.9885
    * - sf, 1.98 V, -40 C
-     - 7.72 to 7.79
-     - 0.285
-     - 0.071, 0.00084
-     - 1.37, 1.41, 1.09, 1.41, 3.23
-     - 27.2
-     - 0.000, 0.074
+     - 7.62 to 7.69
+     - 0.269
+     - 0.072, 0.0008
+     - 1.68, 1.16, 1.13, 1.68, 3.54
+     - 26.9
+     - 0.000, 0.015
+     - 1.9856, 2.0016, 2.0019
    * - sf, 1.98 V, 85 C
-     - 11.97 to 12.10
-     - 0.109
-     - 0.067, 0.0013
-     - 1.64, 1.72, 1.14, 1.72, 3.59
-     - 42.3
-     - 0.000, 0.070
+     - 11.72 to 11.85
+     - 0.086
+     - 0.064, 0.0013
+     - 1.90, 1.44, 2.72, 1.91, 3.83
+     - 41.4
+     - 0.000, 0.007
+     - 1.9821, 1.9966, 1.9978
    * - fs, 1.62 V, -40 C
-     - 7.85 to 8.24
-     - 0.332
-     - 0.067, 0.0017
-     - 2.27, 2.29, 1.63, 2.29, 3.88
-     - 27.4
-     - 0.046, 0.060
+     - 7.75 to 8.13
+     - 0.312
+     - 0.068, 0.0017
+     - 2.49, 1.89, 1.78, 2.50, 4.12
+     - 27.1
+     - 0.004, 0.013
+     - 1.9807, 1.9807, 1.9881
    * - fs, 1.62 V, 85 C
-     - 12.21 to 12.53
-     - 0.139
-     - 0.070, 0.011
-     - 2.48, 2.55, 0.77, 2.55, 4.25
-     - 42.7
-     - 0.066, 0.058
+     - 11.95 to 12.27
+     - 0.094
+     - 0.066, 0.0106
+     - 2.74, 2.17, 1.10, 2.73, 4.47
+     - 41.7
+     - 0.000, 0.006
+     - 1.9807, 1.9807, 1.9881
    * - fs, 1.98 V, -40 C
-     - 7.86 to 8.22
-     - 0.332
-     - 0.067, 0.00085
-     - 1.21, 1.30, 0.93, 1.30, 3.15
-     - 27.5
-     - 0.052, 0.075
+     - 7.75 to 8.11
+     - 0.312
+     - 0.068, 0.0009
+     - 1.47, 1.08, 0.88, 1.48, 3.36
+     - 27.1
+     - 0.000, 0.012
+     - 1.9847, 1.9999, 2.0004
    * - fs, 1.98 V, 85 C
-     - 12.21 to 12.52
-     - 0.139
-     - 0.070, 0.0017
-     - 1.48, 1.62, 0.96, 1.62, 3.52
-     - 42.7
-     - 0.056, 0.074
+     - 11.96 to 12.26
+     - 0.094
+     - 0.066, 0.0017
+     - 1.76, 1.37, 1.84, 1.77, 3.71
+     - 41.8
+     - 0.000, 0.005
+     - 1.9823, 1.9948, 1.9963
 
-Every row that the sign-off runs at the crossings holds there. The ripple is 9.2e-5% at most, with 2 pF and with 30 pF across R, and the powered-down supply current 0.053 uA at most. The output current moves from 6.3 uA (ss, 1.62 V, -40 C, high R) to 16.7 uA (ss, 1.98 V, 85 C, low R), which is the constant-gm behaviour, since the output current row holds at typical only. The hot crossings with low R, where M5C is out of saturation, give the largest sink compliance figure (0.25% at ss, 1.62 V and 1.98 V, 85 C, low R) and a supply change of 0.07%, against 2% for both. The start-up path current cannot be read on the extracted generator, so that row gives no value here, as at the corners. The same run on the three extracted cells with estimated routes between them gave the same currents to 0.01 uA and settling times within 0.03 us of these. The restart and ramp_1ms benches, run at the same crossings on the extracted top (run ``build/crossings_long``, 1.5 minutes on four jobs), give a restart of 3.04 us at worst (ss, 1.62 V, 85 C, high R) and 0 us after a 1 ms ramp at every crossing. The model bench there (run ``build/crossings_model``) gives model.error of 0.17 to 0.19%. The mismatch rows were not run at the crossings.
+Every row that the sign-off runs at the crossings holds there except the own device voltage rows of pd_release and brownout at the 1.98 V, -40 C crossings, which reach 2.0016 and 2.0019 V against 2.0 V. The largest voltage there lies from the body to the drain of M6C, when VCR falls about 20 mV below VSS about 1 us after PD release, while the start-up pulls VBP down. The case stands on the pending list. The node excursion beyond the rails is 0.090 V at most (ff, 1.62 V, -40 C, high R). The ripple is 3.4e-6% at most, with 2 pF and with 30 pF across R, and the powered-down supply current 0.0048 uA at most. The output current moves from 6.2 uA (ff, 1.62 V, -40 C, high R) to 16.4 uA (ss, 1.98 V, 85 C, low R), which is the constant-gm behaviour, since the output current row holds at typical only. The hot crossings with low R, where M5C is out of saturation, give the largest sink compliance figure (0.23% at ss, 1.98 V, 85 C, low R), and the largest supply change is 0.34% (ss, 1.98 V, -40 C, high R), against 2% for both. The start-up path current cannot be read on the extracted generator, so that row gives no value here, as at the corners. The restart, ramp_1ms and model benches and the mismatch rows were not run at the crossings since the trim was added.

@@ -188,35 +188,35 @@ The drawn generator was reviewed once more from its extraction, and the plan for
    * - 16
      - With PD high at 1.62 V from a logic supply and VDD at 1.98 V, the first PD inverter (pfet W 1 um, L 0.15 um) draws 3.5 uA at ff and 85 C against the power-down row of 1 uA.
      - PD enters through a filter of two res_high_po segments and a long first inverter (W 0.42 um, L 1 um). The corners carry the logic supply vlogic at the other end of its range from VDD, and every bench drives PD from sky130_fd_sc_hd__buf_1 on vlogic through 1 Ohm. The buffer is a cell of the sign-off with its layout's capacitance.
-     - idd_pd at fast, with vlogic at 1.62 V and code 7 (@@IDDPD)
+     - idd_pd at fast, with vlogic at 1.62 V and code 7 (0.0044 uA extracted, sign-off run of 2026-12-25)
    * - 17
      - The nodes between the leak path's three series pfets reach -11.45 V at PD release at fast on the extraction (-42 V on the schematic), because they have almost no capacitance of their own.
      - The leak path is one pfet of W 0.42 um and L 20 um, and the node LS between it and the power-down switch carries a pfet capacitor of 9 um² to VDD.
-     - own rows excursion_ramp and excursion_release, the largest excursion of any node beyond the rails, 0.3 V at every corner (@@EXCURSION)
+     - own rows excursion_ramp and excursion_release, the largest excursion of any node beyond the rails, 0.3 V at every corner (0.088 V at worst, extracted, sign-off run of 2026-12-25)
    * - 18
      - P5 falls to -0.71 V for 84 ns after PD release at ff, 1.98 V, -40 C, low R, which puts 2.69 V across M5, and 2.46 to 2.51 V after a 1 us ramp or a dip. MINJ sees 2.05 V from gate to drain.
      - P3 to P6, VCN and VCR carry pfet capacitors to VDD, the clamps of VBN, VCN and VCR act through series resistors, and the sources of M1C and M2C are held at VSS under power-down.
-     - own rows device_voltage_ramp, device_voltage_release and device_voltage_brownout, the largest voltage between two terminals of any transistor, 2.0 V at every corner (@@DEVICEVOLTAGE)
+     - own rows device_voltage_ramp, device_voltage_release and device_voltage_brownout, the largest voltage between two terminals of any transistor, 2.0 V at every corner (1.983, 1.996 and 1.997 V at fast, extracted, sign-off run of 2026-12-25)
    * - 28
      - A pair of inverters in front of each switch does not invert, so a high bit would short its section and the code would run the wrong way.
      - Each switch gate is driven through three inverters, so a high bit opens the switch and puts its section in.
-     - the trim bench, in which code 15 gives the lowest gm, and own row trim_monotonic (@@STEPMIN)
+     - the trim bench, in which code 15 gives the lowest gm, and own row trim_monotonic (gm falls by 1.96% or more at every step, extracted, sign-off run of 2026-12-25)
    * - 29
      - A trimmed gm within 5% cannot be met at slow, because gm moves by +5.9% at -40 C and -4.2% at 85 C at a fixed code, mostly through gm1·R.
      - The trim is judged within 1.5% at 27 C, where it is set, and within 8% at the corner's own supply and temperature.
-     - own rows trim_gm_27 and trim_gm at every corner (@@TRIMGM)
+     - own rows trim_gm_27 and trim_gm at every corner (+0.71% and +6.76% at slow, extracted, sign-off run of 2026-12-25)
    * - 30
      - The trim range runs out at the high-R end, because gm moves as R to the -0.85 and the slow corner needs nearly all of the range.
      - The sections are made of a longer segment, so that the LSB is about 3.1% of R, and code 7 is the default. The slow and fast parts then trim to codes well inside the range.
-     - own row trim_code, 2 to 13 at every corner (@@TRIMCODE), and ``make trim-mismatch`` on 40 samples at slow and fast (run ``build/trim_mismatch`` on the schematic: 40 of 40 parts within 1.5% at 27 C at slow, one of them at code 14, and 39 of 40 at fast)
+     - own row trim_code, 2 to 13 at every corner (12 at slow and 3 at fast, extracted, sign-off run of 2026-12-25), and ``make trim-mismatch`` on 40 samples at slow and fast (run ``build/trim_mismatch`` on the schematic: 40 of 40 parts within 1.5% at 27 C at slow, one of them at code 14, and 39 of 40 at fast)
    * - 31
      - TRIM levels from a logic supply below VDD leak through short inverters in the same way as PD, about 1.7 uA at ff and 85 C with three bits high.
      - Each TRIM pin enters through a long first inverter (W 0.42 um, L 1 um), and the two later inverters are L 0.5 um, because at L 0.15 um their subthreshold leakage alone took 0.21 uA at fast.
-     - idd_pd at fast with vlogic at 1.62 V and the default code, which drives TRIM0 to TRIM2 high (@@IDDPD)
+     - idd_pd at fast with vlogic at 1.62 V and the default code, which drives TRIM0 to TRIM2 high (0.0044 uA extracted, sign-off run of 2026-12-25)
    * - 32
      - A settling time measured to 90% cannot fail on a falling step, because every output lies above 90% of its new value at once.
      - The code-step bench measures the time until every output stays within 1% of its new value, for rising and falling steps.
-     - own row trim_step_settle at every corner (@@SETTLE), and a test of the measurement with a slow falling edge, which a 90% threshold would pass (tests/test_trim_step.py)
+     - own row trim_step_settle at every corner (2.94 us at fast, extracted, sign-off run of 2026-12-25), and a test of the measurement with a slow falling edge, which a 90% threshold would pass (tests/test_trim_step.py)
 
 Review of the trim and the logic supply
 ---------------------------------------
@@ -234,19 +234,19 @@ Once the trim, the logic supply and the repairs above were in the schematic, one
    * - L1
      - A TRIM edge from the buffer (80 to 180 ps) kicks the first trim inverter's output 0.25 to 0.47 V beyond the rails at every corner. The whole generator sees 2.36 V on MP1_0 at fast, against the own limit of 2.0 V. No bench measured the device voltage of a code step.
      - Each TRIM pin has the filter of the PD pin (one res_high_po segment into an nfet capacitor of 32 um²) and the first inverter's output an nfet capacitor of 16 um². The code-step bench then gives 2.0022 V at fast on the schematic, because a switch gate still rises about 20 mV above VDD as it closes. Three further changes did not hold 2.0 V, and they are listed in the design failures.
-     - own row device_voltage_trim on the code-step bench at every corner (@@TRIMDV)
+     - own row device_voltage_trim on the code-step bench at every corner (1.9998 V at fast on the extracted top, sign-off run of 2026-12-25, and 2.0022 V on the schematic)
    * - L2
      - With PD held high, a 1 us supply ramp couples through the PD filter's capacitor to VDD into PDF and puts 2.010 to 2.025 V on MFN at the 1.62 V corners, and 5 us dips with 100 ns edges give up to 2.35 V. No bench ramped or dipped the supply under power-down.
      - The filter capacitors of PDF and PDB go to VSS only. The reviewer's decks, run again on the changed schematic at tt, slow, fast and ss and ff at 1.62 V, 85 C, high R, give 1.815 to 1.992 V.
-     - own row device_voltage_brownout, whose bench now adds a dip to 0.7 V, a fall to 0 V and a 1 us ramp with PD asserted (@@BROWNOUTDV)
+     - own row device_voltage_brownout, whose bench now adds a dip to 0.7 V, a fall to 0 V and a 1 us ramp with PD asserted (1.997 V at fast, extracted, sign-off run of 2026-12-25)
    * - L3
      - With the logic supply absent or every TRIM pin low the generator runs at code 0, 15.4 uA at tt and a gm of +48.7% at slow, and PD cannot be asserted. Nothing inside the generator sets a default code.
      - None in the generator, because a high bit must put its section in. The trim register resets to code 7, and the datasheet requires the logic supply and the code before the outputs are used.
      - the trim register's reset test, not built yet (pending)
    * - L4
-     - At the 1.98 V crossings, which the sign-off rows do not run, the brownout and PD release give 1.993 to 1.9999 V, within 7 mV of the own limit.
-     - None. The margin is recorded.
-     - ``make crossings``, which prints device_voltage for ramp_1us, pd_release and brownout at the crossings (@@CROSSDV)
+     - At the 1.98 V crossings, which the sign-off rows do not run, the brownout and PD release give 1.993 to 1.9999 V on the schematic, within 7 mV of the own limit.
+     - None yet. On the extracted top the 1.98 V, -40 C crossings exceed the limit by up to 1.9 mV across M6C, when VCR falls about 20 mV below VSS after PD release. No capacitor or clamp was added in this change, because the core has only 91 um² left within its area row, and the case stands on the pending list.
+     - ``make crossings``, which prints device_voltage for ramp_1us, pd_release and brownout at the crossings (run ``build/crossings`` on the extracted top: up to 2.0016 V after PD release and 2.0019 V in the brownout bench at the 1.98 V, -40 C crossings, listed on the pending list)
    * - L5
      - When the supply falls, the capacitors to VDD take P3 0.61 to 1.14 V and LS up to 1.13 V below VSS. The device voltages stay within 2.0 V, and both are p+ nodes in a well at the falling VDD, so no junction is forward-biased.
      - None. Only the excursion rows of the ramp and the release judge node excursions, because a falling supply leaves nodes that hold their charge beyond the rails.

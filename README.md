@@ -19,41 +19,47 @@ sugarbias is a constant-gm bias generator for SKY130. A beta-multiplier referenc
 
 ## Results
 
-Sign-off figures from the run of `.ci/run` (which calls `make check`) in a clean clone on 2026-12-25, which took 461 s on eight cores, over the tt, slow (ss, 1.62 V, -40 C, low R) and fast (ff, 1.98 V, 85 C, high R) corners. The whole generator is drawn, and every figure below is from one extraction of the drawn top (capacitance only). The start-up path current is from the schematic, because it is a device current inside the core, and the model row compares the real-number model with the extracted top. Every configuration in `signoff/` gives SIGNOFF PASS: `sugarbias` (the specification's rows), `sugarbias_top` (the drawn top), and `sugarbias_core`, `sugarbias_sinks` and `sugarbias_sources` (the drawn cells).
+Sign-off figures from the run of `.ci/run` (which calls `make check`) in a clean clone on 2026-12-25, which took 626 s on eight cores, over the tt, slow (ss, 1.62 V, -40 C, low R, logic supply 1.98 V) and fast (ff, 1.98 V, 85 C, high R, logic supply 1.62 V) corners at trim code 7. The whole generator is drawn, and every figure below is from one extraction of the drawn top (capacitance only), with PD and TRIM driven by kit standard cells on the logic supply. The start-up path current is from the schematic, because it is a device current inside the core, and the model row compares the real-number model with the extracted top. `sugarbias_top` (the drawn top) and `sugarbias_core`, `sugarbias_sinks` and `sugarbias_sources` (the drawn cells) give SIGNOFF PASS. `sugarbias` (the specification's rows) gives SIGNOFF OPEN, because the five rows of the trim register stand on the pending list until the register is built.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Output current of every output, held at 0.9 V | 9.2 to 10.8 uA | 10.234 uA | tt | met, extracted |
-| gm of the test device against its typical value | -25 to 25 % | 20.67 % | slow | met, extracted |
-| gm with mismatch, every one of 40 samples (own row) | -25 to 25 % | 23.19 % | slow | met, extracted |
-| Sink mismatch, worst of eight outputs (40 samples) | 1.0 % | 0.516 % | slow | met, extracted |
-| Source mismatch, worst of eight outputs (40 samples) | 1.0 % | 0.657 % | slow | met, extracted |
-| Output change over 1.62 to 1.98 V | 2 % | 0.247 % | slow | met, extracted |
-| Sink compliance, 0.5 to 1.3 V | 2 % | 0.051 % | slow | met, extracted |
-| Source compliance, 0.3 to 1.0 V | 2 % | 0.0021 % | slow | met, extracted |
-| Settling after a 1 us supply ramp | 10 us | 2.72 us | slow | met, extracted |
-| Settling after a 1 ms supply ramp | 10 us | 0 us | all | met, extracted |
-| Settling after power-down release | 10 us | 2.76 us | slow | met, extracted |
-| Settling with 2 pF across the resistor | 10 us | 2.76 us | slow | met, extracted |
-| Ripple with 2 pF across the resistor | 1 % | 4.8e-5 % | slow | met, extracted |
-| Settling and ripple with 30 pF across the resistor (own rows) | 10 us, 1 % | 4.09 us, 4.6e-5 % | slow | met, extracted |
-| Supply current, outputs excluded | 70 uA | 35.3 uA | tt | met, extracted |
-| Supply current under power-down, 85 C | 1 uA | 0.053 uA | fast | met, extracted |
-| Model against transistors, output current | 3 % | 0.187 % | fast | met, model against extracted |
-| Start-up path current once running (stretch) | 100 nA | 14.6 nA | fast | schematic only (`make margins`); not measurable on the extracted generator |
-| Restart after 10 us, 100 us or 1 ms without supply (own row) | 10 us | 2.67 us | slow | met, extracted |
-| Recovery from dips to 0.7, 0.85 and 1.0 V (own row) | 10 us | 1.91 us | slow | met, extracted |
-| Start-up node above VDD, 1 us ramp and PD release (own rows) | 0.3 V | 0.026 V | tt | met, extracted |
-| Start-up node below VSS, 1 us ramp and PD release (own rows) | 0.3 V | 0.072 V | fast | met, extracted |
+| Output current of every output, held at 0.9 V | 9.2 to 10.8 uA | 9.93 to 10.06 uA | tt | met |
+| gm of the test device against its typical value | -25 to 25 % | 20.83 % | slow | met |
+| gm with mismatch, every one of 40 samples (own row) | -25 to 25 % | 24.13 % | slow | met |
+| Sink mismatch, worst of eight outputs (40 samples) | 1.0 % | 0.490 % | slow | met |
+| Source mismatch, worst of eight outputs (40 samples) | 1.0 % | 0.708 % | slow | met |
+| Output change over 1.62 to 1.98 V | 2 % | 0.206 % | slow | met |
+| Sink compliance, 0.5 to 1.3 V | 2 % | 0.052 % | slow | met |
+| Source compliance, 0.3 to 1.0 V | 2 % | 0.0021 % | slow | met |
+| Settling after a 1 us supply ramp | 10 us | 2.83 us | slow | met |
+| Settling after a 1 ms supply ramp | 10 us | 0 us | all | met |
+| Settling after power-down release | 10 us | 2.30 us | slow | met |
+| Settling with 2 pF across the resistor | 10 us | 2.84 us | slow | met |
+| Ripple with 2 pF across the resistor | 1 % | 2.1e-6 % | slow | met |
+| Settling and ripple with 30 pF across the resistor (own rows) | 10 us, 1 % | 4.20 us, 2.1e-6 % | slow | met |
+| Supply current, outputs excluded | 70 uA | 34.7 uA | tt | met |
+| Supply current under power-down, 85 C | 1 uA | 0.0044 uA | fast | met |
+| Model against transistors, output current | 3 % | 0.204 % | slow | met, model against extracted |
+| Start-up path current once running (stretch) | 100 nA | 33.0 nA | fast | schematic only (`make margins`); not measurable on the extracted generator |
+| Restart after 10 us, 100 us or 1 ms without supply (own row) | 10 us | 2.67 us | slow | met |
+| Recovery from dips to 0.7, 0.85 and 1.0 V (own row) | 10 us | 1.90 us | slow | met |
+| Start-up node beyond the rails, 1 us ramp and PD release (own rows) | 0.3 V | 0.014 V | slow | met |
+| Any node beyond the rails, 1 us ramp and PD release (own rows) | 0.3 V | 0.088 V | slow | met |
+| Largest voltage across a transistor: ramp, release, dips, code steps (own rows) | 2.0 V | 1.983, 1.996, 1.997, 1.9998 V | fast | met |
+| Trimmed gm at 27 C, and at the corner's supply and temperature (own rows) | 1.5 %, 8 % | 0.71 %, 6.76 % | slow | met |
+| Trim code chosen (own row) | 2 to 13 | 12 (slow), 3 (fast) | slow, fast | met |
+| Smallest and largest step of gm between codes (own rows) | at least 1 %, at most 3.5 % | 1.96 %, 3.30 % | slow | met |
+| Settling and lowest current after a code step (own rows) | 10 us, at least 0.5 | 2.94 us, 0.978 | fast | met |
+| Trim register: testbench, reset, routing, slack at slow and fast | | not built | | pending |
 
 | Drawn cell | Area | Budget | DRC | LVS |
 |---|---|---|---|---|
-| sugarbias (top) | 24700 um² | 40000 um² | no violation | match |
-| sugarbias_core | 11127 um² | 15000 um² | no violation | match |
+| sugarbias (top) | 28748 um² | 40000 um² | no violation | match |
+| sugarbias_core | 14909 um² | 15000 um² | no violation | match |
 | sugarbias_sinks | 2027 um² | 8000 um² | no violation | match |
 | sugarbias_sources | 5359 um² | 8000 um² | no violation | match |
 
-The planted faults are caught in the same run: the injector's drain on VBN (supply_change), a missing drain via in source 5 (model_match, 9.8 % against 3 %), a sink unit half on its neighbour's net (sink bank LVS) and the start-up sensor on VBP (core LVS). The only open item in `signoff/pending`, which CI prints, is the stretch row for the start-up path current, which no bench can read on the extracted generator. The datasheet (`doc/datasheet.rst`) gives the pins, the operating conditions, the typical curves and the real-number model. The design notes give the schematic and extracted figures of every row side by side, the crossings, the margins and the loop gain.
+The planted faults are caught in the same run: the injector's drain on VBN (supply_change 100 %), a missing drain via in source 5 (model_match, 9.8 % against 3 %), a sink unit half on its neighbour's net (sink bank LVS) and the start-up sensor on VBP (core LVS). `signoff/pending`, which CI prints, lists the trim register's rows and parts, the stretch row for the start-up path current, which no bench can read on the extracted generator, and the largest voltage across a transistor at the 1.98 V, -40 C crossings (2.0019 V against the own limit of 2.0 V, `make crossings`), which lies outside the sign-off corners. The datasheet (`doc/datasheet.rst`) gives the pins, the operating conditions, the typical curves and the real-number model. The design notes give the figures of every row, the trim, the crossings, the margins and the loop gain.
 
 ## Use
 
