@@ -237,17 +237,17 @@ Over the 24 crossings of process, supply, temperature and resistor corner (``mak
 Typical curves
 --------------
 
-The curves come from ``make plots``, which simulates the extracted top with the benches' loads (runs under ``build/plots`` of 2026-12-25, 9 minutes on two jobs). Each plot names its run in its footnote.
+The curves come from ``make plots``, which simulates the extracted top at code 7 with the benches' loads (runs under ``build/plots`` of 2026-12-25, 4 minutes on six jobs). Each plot names its run in its footnote.
 
 .. image:: plots/supply.png
    :alt: output current against supply at tt, slow and fast
 
-The bank means move by 0.25% at most over the supply range, at the slow corner, where the sources fall slightly as VDD rises.
+The bank means move by 0.21% at most over the supply range, at the slow corner, where the sources fall slightly as VDD rises.
 
 .. image:: plots/temperature.png
    :alt: output current against temperature
 
-The output current rises with temperature, from 7.8 uA at -40 C to 12.2 uA at 85 C at tt, because mobility falls with temperature, so a larger current is needed to hold gm near 1/R, while the resistor's positive temperature coefficient takes back part of that rise. Over the corners of process, resistor and temperature the current spans 6.3 to 16.7 uA.
+The output current rises with temperature, from 7.7 uA at -40 C to 12.0 uA at 85 C at tt, because mobility falls with temperature, so a larger current is needed to hold gm near 1/R, while the resistor's positive temperature coefficient takes back part of that rise. Over the corners of process, resistor and temperature the current spans 6.2 to 16.4 uA.
 
 .. image:: plots/startup.png
    :alt: output current after a 1 us supply ramp and after PD release
@@ -258,7 +258,7 @@ The output current rises with temperature, from 7.8 uA at -40 C to 12.2 uA at 85
 .. image:: plots/gm.png
    :alt: gm of the test device against the resistor-only spread over 27 corners
 
-Over the 27 corners and crossings the gm of the test device stays within -13.8% and +20.8% of its typical value. It follows the spread that the resistor alone gives (res_high_po's sheet and head corners and its temperature coefficient) to within about 6 percentage points, which is the constant-gm behaviour.
+Over the 27 corners and crossings the gm of the test device stays within -13.9% and +21.0% of its typical value at code 7. It follows the spread that the resistor alone gives (res_high_po's sheet and head corners and its temperature coefficient) to within about 6 percentage points, which is the constant-gm behaviour.
 
 .. image:: plots/mismatch.png
    :alt: mismatch histograms of the sinks and sources over 40 samples

@@ -422,7 +422,7 @@ Code 7 is the default and sets the sections of bits 0 to 2 in and bit 3 out, whi
 
 Two parts miss. At slow, sample 23 trims within 1.5% but needs code 14, outside the 2 to 13 that the trim_code row allows at the corner without mismatch. At fast, sample 33 trims to +1.56% at 27 C with code 3, because its step there is wider than 3%, so the nearest code can lie more than half a step away. At slow, seven samples have a largest step above the 3.5% of trim_step_max. That row and trim_monotonic judge the corner without mismatch, and every sample keeps its smallest step above 1.88%.
 
-The code-step bench (benches/trim_step.sp) runs the generator at code 7 and steps TRIM through the standard cells on vlogic to code 0 at 30 us, to 15 at 50 us and back to 7 at 70 us. It prints the longest time after a step until every output stays within 1% of its new value, and the lowest output current during the steps over its settled current at code 15. Its figures at the three corners are in the comparison table below.
+The code-step bench (benches/trim_step.sp) runs the generator at code 7 and steps TRIM through the standard cells on vlogic to code 0 at 30 us, to 15 at 50 us and back to 7 at 70 us. It prints the longest time after a step until every output stays within 1% of its new value, the lowest output current during the steps over its settled current at code 15, and the largest voltage across any transistor. On the extracted top (sign-off run of 2026-12-25) the outputs settle within 2.94 us, never fall below 0.978 of their current at code 15, and the largest voltage is 1.9998 V at fast, where a switch gate rises about 20 mV above VDD as its switch closes. The same run gives the trim search on the extracted top: code 12 at slow with +0.71% at 27 C and +6.76% at the corner, and code 3 at fast with +0.11% and -4.03%.
 
 Stability
 ---------
