@@ -14,7 +14,7 @@ R is 19 fixed segments in series with four binary trim sections at its VSS end. 
 
 At power-up a leaker gated by VCN pulls the start-up node SU high and an injector pulls VBP down until the core conducts. A sensor gated by VBN, in series with a cascode gated by VCN, then clears SU. A bleed of about 650 kOhm lets VCN fall whenever the supply collapses, so the sensor opens and the start-up acts again after a supply dip, even while the bank gates still hold VBN. Power-down clamps VBN, VCN and VCR to VSS through resistors and VBP to VDD, opens the leaker and clamps SU, so on release the core is in its zero state and starts again as at power-up. PD and each TRIM pin enter through a long-channel inverter, which draws almost nothing when the logic supply lies up to 0.36 V below VDD.
 
-The outputs overshoot during start-up and settle within about 3 us. The peak output current is 23.4 to 36.4 uA after a 1 us ramp or PD release at the three corners (extracted, sign-off run of 2026-12-25). A load that cannot take three times its bias current for a microsecond should be held off until the start-up delay has passed.
+The outputs overshoot during start-up and settle within about 3 us. The peak output current is 23.4 to 36.4 uA after a 1 us ramp or PD release at the three corners (extracted, sign-off run of 2026-12-25). The peak is larger at the 1.98 V, -40 C crossings than at the three corners, so a load that cannot take the overshoot should be held off until the start-up delay has passed.
 
 Pins
 ----

@@ -94,7 +94,7 @@ The first cut was simulated on its schematic beyond its own benches: 30 crossing
      - None needed for the row. After the resize the loop reaches +1 only at 68 to 75 pF across R.
      - make loop; own rows shunt_30p_settle and shunt_30p_ripple at every corner
    * - 14
-     - The start-up overshoot is 2.2 to 4.3 times the final current.
+     - The start-up overshoot is 2.2 to 4.3 times the final current at the three corners.
      - Reported. The peak output current is printed by ramp_1us and pd_release and is given in the design notes.
      - ramp_1us, pd_release
    * - 15
